@@ -1,0 +1,74 @@
+* LDO error amplifier
+
+.subckt ea vin vss inp inn out vout ibn isns
+
+* fixed bias from the reference
+xmpb ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 1 uA PTAT sink of the reference
+xmpf nfix ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy
+xmnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet reference for clamp and small sinks
+
+* adaptive bias
+xmns isns isns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 1:500 sense current, 20 uA at 10 mA
+xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ times 10, so 2% of the pass current
+xmnc pa nfix adp vss sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.8 as=16.8 pd=117 ps=117 $ clamp at 29 times the 1 uA reference
+xmpa pa pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ diode, up to 29 uA
+xmpa2 nsum pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ adaptive part into the sum
+xmpf2 nsum ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed 1 uA into the sum
+xmnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It from 1 to 30 uA, moderate inversion at the top
+
+* tail bias
+xmnt ptail nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It copy
+xmpt ptail ptail vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ wide, so the tail stays saturated at 1.62 V
+
+* nfet cascode bias
+xmpnc ncas ptail vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ It into the stack
+xmncb1 ncas ncas ncm vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches the cascode
+xmncb2 ncm ncas vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ quarter width sets the sink Vds near its Vdsat
+
+* pfet cascode bias
+xmnpc pcas nsum vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ It/2, the current of each top branch
+xmppb1 pcas pcas pcm vin sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches the cascode
+xmppb2 pcm pcas vin vin sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ quarter width for a wide-swing mirror
+
+* input pair
+xmtail tail ptail vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ It
+xmi1 nf1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ low Vt with its well on its source, input near 0.6 V at 1.62 V and ss_cold
+xmi2 nf2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 um2 for about 1 mV of offset
+
+* folding sinks and nfet cascodes
+xmsk1 nf1 nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It each side
+xmsk2 nf2 nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It each side
+xmcn1 o1 ncas nf1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ short for a low output floor
+xmcn2 out ncas nf2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ output swings to 0.35 V
+
+* pfet mirror and cascodes
+xmt1 pt1 o1 vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It/2
+xmt2 pt2 o1 vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It/2
+xmc1 o1 pcas pt1 vin sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode
+xmc2 out pcas pt2 vin sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ output swings to VIN - 0.35 V
+
+* Miller capacitor
+xcc1 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ four units of 3 pF, Cc about 2.5 Cg
+xcc2 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcc3 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcc4 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* start-up pull-down
+xmsut sut ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
+xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fb side, trips 50 mV below vref
+xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times wider, n Vt ln 4 of built-in offset
+xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA threshold, half the tail
+xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low
+
+* fast pull-down
+xmfp out nfix fps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common gate, conducts the coupled current of a falling VOUT
+xmfs fps nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.12 uA keeps the common gate device on
+xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF coupling from VOUT
+xcf2 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* hold the gate at VIN until the bias is up
+xmbh bhi ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA once the reference runs
+xmbl bhi bhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ weak diode lifts bhi near 1.1 V on 1 uA and discharges it to 0 V without bias
+xmpu out bhi vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pass gate to VIN while bhi is low
+
+.ends ea
