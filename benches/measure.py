@@ -14,7 +14,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_table(path, columns, least=2):
     """Read a wrdata table, keeping the given column indices."""
     path = Path(path)
     if not path.is_file():
@@ -30,8 +30,8 @@ def read_table(path, columns):
         if len(values) <= max(columns):
             raise MeasureError(f"{path}:{number}: {len(values)} columns, expected more than {max(columns)}")
         rows.append([values[column] for column in columns])
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} rows")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds a value that is not finite")
@@ -115,7 +115,7 @@ def rejection_db(frequency, ratio, at):
 
 def read_final(path, low, high):
     """The final value from a DC solution, which must lie in an absolute window."""
-    _, final = read_table(path, [0, 1])
+    _, final = read_table(path, [0, 1], least=1)
     if not low <= final[-1] <= high:
         raise MeasureError(f"{path}: the DC solution gives {final[-1]:.4f} V, outside {low} to {high} V")
     return float(final[-1])
@@ -131,6 +131,8 @@ def main(argv=None):
     settle.add_argument("--final-table", required=True)
     settle.add_argument("--window", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
     settle.add_argument("--tolerance", type=float, required=True)
+    settle.add_argument("--require", nargs=3, action="append", default=[], metavar=("TABLE", "LOW", "HIGH"),
+                        help="another DC value that must lie in its window")
     settle.add_argument("--name", required=True)
 
     drop = verbs.add_parser("undershoot", help="undershoot in mV")
@@ -155,6 +157,8 @@ def main(argv=None):
         if arguments.verb == "settle":
             time, value = read_table(arguments.table, [0, 1])
             final = read_final(arguments.final_table, *arguments.window)
+            for table, low, high in arguments.require:
+                read_final(table, float(low), float(high))
             seconds = settle_time(time, value, arguments.start, final, arguments.tolerance)
             if seconds is None:
                 print(f"note: {arguments.name} never settled within {arguments.tolerance:.1%} of {final:.4f} V")
