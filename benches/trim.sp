@@ -13,7 +13,7 @@ rtref tref_src tref 1k
 * tester clock, reset and start, each through a source impedance
 vclk tclk_src 0 pulse(0 {vdd} 2u 10n 10n 1.99u 4u)
 rclk tclk_src tclk 100
-vrst rst_src 0 pwl(0 0 3u 0 3.01u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0 3u 0 3.01u {vdd})
 rrst rst_src rst_n 1k
 * TRIM stays high past DONE, so a restart would show in the final code
 vtrim trim_src 0 pwl(0 0 7u 0 7.01u {vdd})

@@ -20,7 +20,11 @@ cw_vout vout vss 300f $ estimated wire load, output bus
 xcore vin vss vout tref tclk dec code4 code3 code2 code1 code0 half diotra_analog
 
 * logic inputs
-ain [tclk rst_n trim dec] [d_clk d_rst_n d_trim d_above] logic_in
+* The clock bridge has one threshold, because a pass through the unknown state
+* between two thresholds counts in Verilog as two falling edges.
+aclk [tclk] [d_clk] clock_in
+.model clock_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+ain [rst_n trim dec] [d_rst_n d_trim d_above] logic_in
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 
 * trim search

@@ -9,7 +9,7 @@ xmnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * adaptive bias
 xmns isns isns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 1:500 sense current, 20 uA at 10 mA
-xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ times 10, so 2% of the pass current
+xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ times 25, so 5% of the pass current
 xmnc pa nfix adp vss sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.8 as=16.8 pd=117 ps=117 $ clamp at 29 times the 1 uA reference
 xmpa pa pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ diode, up to 29 uA
 xmpa2 nsum pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ adaptive part into the sum
@@ -56,8 +56,8 @@ xcc4 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * start-up pull-down
 xmsut sut ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
 xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fb side, trips 50 mV below vref
-xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times wider, n Vt ln 4 of built-in offset
-xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA threshold, half the tail
+xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a tenth at balance
+xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 0.15 uA threshold trips about 40 mV below vref
 xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low
 
 * fast pull-down
