@@ -1,4 +1,5 @@
 * Trim ladder and tap tree
+* Written by cells/ladder_gen.py, edit that instead
 
 .subckt ladder vin vss dtop dbot fb code4 code3 code2 code1 code0 half
 
