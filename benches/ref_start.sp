@@ -3,6 +3,9 @@ DIOTRA reference start-up
 .param vstart=0 tramp=10u
 .csparam vdd_cs={vdd}
 
+* give every node 1 Gohm to ground, so the operating point at zero supply is defined
+.option rshunt=1e9
+
 vin vin 0 pwl(0 {vstart} {tramp} {vdd})
 iload vout 0 1m
 cload vout 0 200p $ the core's own decoupling
@@ -10,10 +13,13 @@ vtref tref 0 1.2
 vclk tclk 0 0
 xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin diotra_analog
 
-* running state for the DC solution
-.nodeset v(vout)=1.2 v(xdut.vref)=0.6 v(xdut.gate)=0.8
+* the comparator's output latch holds either state with the clock stopped, so pick one
+.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
-.save v(xdut.vref) v(vout)
+* running state for the DC solution
+.nodeset v(vout)=1.2 v(xdut.vref)=0.6 v(xdut.xref.ng)=0.55 v(xdut.xref.pg)=0.75 v(xdut.xref.r)=0.065 v(xdut.xref.a2)=0.71 v(xdut.xref.x2)=0.17 v(xdut.xref.raw)=0.75 v(xdut.xref.s)=0
+
+.save v(xdut.vref) v(vout) v(xdut.xref.s)
 
 .control
 * final values from DC at full supply
@@ -22,6 +28,7 @@ reset
 op
 wrdata final_vref.txt v(xdut.vref)
 wrdata final_vout.txt v(vout)
+wrdata final_detect.txt v(xdut.xref.s)
 
 * fast ramp
 alterparam vstart=0

@@ -57,7 +57,7 @@ xcc4 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xmsut sut ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
 xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fb side, trips 50 mV below vref
 xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a tenth at balance
-xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 0.15 uA threshold trips about 40 mV below vref
+xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 0.2 uA threshold trips about 50 mV below vref, same L as its reference so the ratio holds cold
 xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low
 
 * fast pull-down
@@ -68,7 +68,8 @@ xcf2 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * hold the gate at VIN until the bias is up
 xmbh bhi ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA once the reference runs
-xmbl bhi bhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ weak diode lifts bhi near 1.1 V on 1 uA and discharges it to 0 V without bias
-xmpu out bhi vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pass gate to VIN while bhi is low
+xmbl1 bhi bhi bhm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ weak diode stack lifts bhi to about 1.2 V on 1 uA, and discharges it to 0 V without bias
+xmbl2 bhm bhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ two short devices, because one 20 um device left ngspice a singular matrix at zero supply
+xmpu out bhi vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ pulls the pass gate to VIN while bhi is low
 
 .ends ea
