@@ -22,8 +22,6 @@ cw_fb fb 0 30f $ estimated wire load, as in diotra_analog
 cw_vref vref 0 50f $ estimated wire load, as in diotra_analog
 cw_vout vout 0 300f $ estimated wire load, as in diotra_analog
 
-* the comparator's output latch holds either state with the clock stopped, so pick one
-.nodeset v(xcomp.q)=0 v(xcomp.qb)={vdd}
 
 * break: DC closes through the inductor, AC enters through the capacitor
 lbreak fb fbx 1t

@@ -12,8 +12,6 @@ vlo lo 0 0
 
 xdut vin 0 vout tref tclk dec hi lo lo lo lo hi diotra_analog
 
-* the comparator's output latch holds either state with the clock stopped, so pick one
-.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
 .control
 op

@@ -14,8 +14,6 @@ vtref tref 0 1.2
 vclk tclk 0 0
 xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin diotra_analog
 
-* the comparator's output latch holds either state with the clock stopped, so pick one
-.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
 * running state for the DC solution
 .nodeset v(vout)=1.2 v(xdut.vref)=0.6 v(xdut.xref.ng)=0.55 v(xdut.xref.pg)=0.75 v(xdut.xref.r)=0.065 v(xdut.xref.a2)=0.71 v(xdut.xref.x2)=0.17 v(xdut.xref.raw)=0.75 v(xdut.xref.s)=0

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - HALF raised the tap during the search, like a higher code, so the search ended 0.5 to 1.5 steps high. With comparator offset on top the trimmed output missed 1.5%.
+     - serious
+     - HALF is low during the search (tap 2 x code) and high afterwards (tap 2 x code + 1), so the result lands within half a step.
+     - ``tests/trim_sar_tb.sv`` (all 32 crossings, HALF low while searching) and the ``trim`` bench at every corner.
+   * - DR2
+     - The StrongARM input draws charge when it decides. Behind the tester's 1 kohm a small TREF node dips by tens of millivolts and biases every trial.
+     - serious
+     - 20 pF of MIM on the TREF input inside the comparator. The decision draws about 30 fC, so the dip is about 1.5 mV and settles in 0.2 us.
+     - ``comparator`` bench, driven through the 1 kohm, and the ``trim`` bench at every corner.
+   * - DR3
+     - The CTAT term follows the nfet threshold, so a process shift of 8 to 12% could exhaust the trim range.
+     - serious
+     - Measured on this kit, the reference moves by -2.2% to +3.4% over process and 3-sigma mismatch together, well inside the 8.5% budget, so no threshold-tracking bias was added.
+     - ``ref_temp`` bench at tt, ss and ff with 30 mismatch samples. The ``trim`` bench prints the untrimmed output and the code found.
+   * - DR4
+     - At power-up the adaptive bias is zero, and the 1 uA tail alone needs more than 15 us to pull the pass gate down.
+     - serious
+     - A start-up pull-down on the pass gate, driven by a detector with a built-in offset that fires while FB is about 50 mV below VREF.
+     - ``startup`` bench at every corner.
+   * - DR5
+     - A bias proportional to the pass current put the unity-gain frequency above the feedback-node pole.
+     - serious
+     - The adaptive part is clamped at 29 uA. A VOUT-to-divider capacitor cancels the divider pole.
+     - ``loop`` bench at 0.1 and 10 mA at every corner, printing the unity-gain frequency beside the phase margin.
+   * - DR6
+     - Start-up figures taken against the transient's own end value pass a reference that never starts, a start-up that never lets go, or an output stuck in dropout.
+     - serious
+     - Final values come from a DC solution of the same circuit, seeded in the running state, and must lie in absolute windows (VREF 0.55 to 0.65 V, VOUT 1.08 to 1.32 V). The reference's start-up detector and the amplifier's start-up detector must be off in that solution.
+     - ``startup`` and ``ref_start`` benches, with ``tests/test_measure.py`` for the windows.
+   * - DR7
+     - At fast and hot a tenfold rise of pass current needs more gate swing than the Miller path gives inside the 150 mV limit.
+     - serious
+     - Cc is 12 pF against about 4 pF of gate, a capacitively coupled common-gate pull-down acts on falling VOUT, and the start-up detector also pulls the gate on a large dip. The row is still open at fast and hot (see the pending list).
+     - ``load_step`` bench at every corner.
+   * - DR8
+     - The zero-drift level of the reference may land above 0.62 V, which the amplifier input cannot take at 1.62 V and slow, cold.
+     - moderate
+     - The zero-drift level measured 0.78 V, so a res_high_po divider scales it to 0.6 V.
+     - ``ref_temp`` at tt, and ``trim`` and ``loop`` at ss_cold.
+   * - DR9
+     - Loop and reference rejection budgets of 34 dB each sum to 30.5 dB in phase.
+     - moderate
+     - The reference rejects 52 dB or more at 10 kHz with cascoded mirrors.
+     - ``psrr`` bench, which prints ``psrr_ref_db`` too.
+   * - DR10
+     - A weak-inversion pair at ss_cold put 0.4 to 1.3 pF on FB and lowered the feedback pole.
+     - moderate
+     - The pair is 20/1 um low-Vt with its well on its source. The tree still puts about 1 pF on FB, which the loop tolerates because the unity-gain frequency stays below 1 MHz.
+     - ``loop`` bench at ss_cold.
+   * - DR11
+     - Six minimum switches in series add tens of kilohms to FB at ss_cold.
+     - minor
+     - Graded switch widths give at most 8.2 kohm at ss_cold.
+     - ``ladder_tree`` bench, ``loop`` at ss_cold.
+   * - DR12
+     - The quiescent table summed above 60 uA and left out the adaptive and sense currents.
+     - minor
+     - Rebudgeted, and measured from a settled transient.
+     - ``iq`` bench.
+   * - DR13
+     - The CI time left out the planted fault that reruns the model.
+     - minor
+     - The model and its fault are not built yet, so they add no time now.
+     - CI wall time in the README.
+   * - R2.1
+     - The temperature budget left out comparator offset. A part trimmed 1.18% high at 27 C that then drifts 2.2% ends above 1.236 V, while a tempco bench with nominal devices passes.
+     - serious
+     - The ``tempco`` bench repeats the search with TREF moved by 9 mV up and down (three sigma of comparator offset) and reports the worst output over temperature.
+     - ``tempco`` bench at every corner.
+   * - R2.2
+     - The final value from a DC solution can hold the same fault as the transient (a core at zero current, a start-up that keeps injecting).
+     - serious
+     - The DC solution is seeded in the running state, and the absolute windows and start-up detector checks of DR6 apply.
+     - ``startup`` and ``ref_start`` benches.
+   * - R2.3
+     - TRIM held high past DONE restarted the search in a reading of the plan, leaving a trial code on the pins.
+     - serious
+     - A search starts only when a falling TCLK edge samples TRIM high after one that sampled it low, and the sampled value resets high, so TRIM is otherwise ignored.
+     - ``tests/trim_sar_tb.sv`` (one-clock pulse, TRIM held past DONE, TRIM high through reset) and the ``trim`` bench, which holds TRIM high to the end.
