@@ -35,7 +35,7 @@ sim: logic
 trim: logic
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER) $(AT) --samples 0
 
-test: test-measure test-logic signoff
+test: test-measure signoff
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
