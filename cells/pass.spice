@@ -13,7 +13,10 @@ xrtop vout dtop vss sky130_fd_pr__res_high_po w=0.35 l=52.8 $ 53.5 kohm, divider
 xrbot dbot vss vss sky130_fd_pr__res_high_po w=0.35 l=52.4 $ 53.1 kohm, fb at 0.6 V on the centre tap
 
 * VOUT to FB feedforward
-xcff vout dtop sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF cancels the divider pole with the fb node capacitance
+xcff1 vout dtop sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four units of 2 pF, so fast drops of VOUT reach fb nearly whole and the divider pole is cancelled
+xcff2 vout dtop sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcff3 vout dtop sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcff4 vout dtop sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * bleed
 xrbl vout vss vss sky130_fd_pr__res_high_po w=0.35 l=119 $ 120 kohm, 10 uA keeps the pass device above 20 uA

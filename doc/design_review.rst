@@ -35,7 +35,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR5
      - A bias proportional to the pass current put the unity-gain frequency above the feedback-node pole.
      - serious
-     - The adaptive part is clamped at 29 uA. A VOUT-to-divider capacitor cancels the divider pole.
+     - The adaptive part is clamped at 29 uA, which keeps the unity-gain frequency at 10 mA between 1.2 and 1.5 MHz. The 8 pF VOUT-to-divider capacitor cancels the divider pole.
      - ``loop`` bench at 0.1 and 10 mA at every corner, printing the unity-gain frequency beside the phase margin.
    * - DR6
      - Start-up figures taken against the transient's own end value pass a reference that never starts, a start-up that never lets go, or an output stuck in dropout.
@@ -45,7 +45,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR7
      - At fast and hot a tenfold rise of pass current needs more gate swing than the Miller path gives inside the 150 mV limit.
      - serious
-     - Cc is 12 pF against about 4 pF of gate, a capacitively coupled common-gate pull-down acts on falling VOUT, and the start-up detector also pulls the gate on a large dip. The row is still open at fast and hot (see the pending list).
+     - Cc is 12 pF against about 4 pF of gate, a capacitively coupled common-gate pull-down acts on falling VOUT, and the start-up detector also pulls the gate on a large dip. That was not enough (155 mV at ff_hot), so 8 pF across the divider's top leg now passes fast drops of VOUT to FB nearly whole.
      - ``load_step`` bench at every corner.
    * - DR8
      - The zero-drift level of the reference may land above 0.62 V, which the amplifier input cannot take at 1.62 V and slow, cold.
@@ -60,7 +60,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR10
      - A weak-inversion pair at ss_cold put 0.4 to 1.3 pF on FB and lowered the feedback pole.
      - moderate
-     - The pair is 20/1 um low-Vt with its well on its source. The tree still puts about 1 pF on FB, which the loop tolerates because the unity-gain frequency stays below 1 MHz.
+     - The pair is 20/1 um low-Vt with its well on its source. The tree still puts about 1 pF on FB. The 8 pF across the divider's top leg cancels that pole, and the phase margin stays above 83 deg.
      - ``loop`` bench at ss_cold.
    * - DR11
      - Six minimum switches in series add tens of kilohms to FB at ss_cold.

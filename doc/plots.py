@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "diotra" / "spec"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SOURCE = "signoff run signoff/diotra.toml, schematic"
+
+
+def table(path):
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run 'signoff run signoff/diotra.toml' first")
+    return np.loadtxt(path).T
+
+
+def save(figure, name):
+    figure.text(0.01, 0.01, SOURCE, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(ROOT / "doc" / name, dpi=80)
+    print(f"wrote doc/{name}")
+
+
+# Plot output over temperature
+figure, axes = plt.subplots(figsize=(5, 3.2))
+for corner in CORNERS:
+    temperature, vout = table(RUN / "tempco" / corner / "sweep_nominal.txt")
+    axes.plot(temperature, vout, label=corner)
+axes.axhline(1.164, color="red", linewidth=0.8)
+axes.axhline(1.236, color="red", linewidth=0.8)
+axes.set_xlabel("temperature (C)")
+axes.set_ylabel("VOUT (V)")
+axes.set_title("Output at 1 mA with the code found at 27 C")
+axes.legend()
+save(figure, "tempco.png")
+
+# Plot the load step
+figure, axes = plt.subplots(figsize=(5, 3.2))
+for corner in CORNERS:
+    time, vout = table(RUN / "load_step" / corner / "vout.txt")
+    axes.plot(time * 1e6, vout, label=corner)
+axes.set_xlim(19, 45)
+axes.set_xlabel("time (us)")
+axes.set_ylabel("VOUT (V)")
+axes.set_title("0.1 to 10 mA and back, 1 us edges")
+axes.legend()
+save(figure, "load_step.png")
+
+# Plot the loop gain at 10 mA
+figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+for load in ("0.0001", "0.01"):
+    frequency, real, imaginary = table(RUN / "loop" / f"tt_iload_{load}" / "loop.txt")
+    gain = real + 1j * imaginary
+    magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{float(load) * 1e3:g} mA")
+    phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
+magnitude.axhline(0, color="grey", linewidth=0.8)
+magnitude.set_ylabel("loop gain (dB)")
+magnitude.set_title("Loop gain at tt")
+magnitude.legend()
+phase.set_ylabel("phase (deg)")
+phase.set_xlabel("frequency (Hz)")
+save(figure, "loop.png")

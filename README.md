@@ -30,23 +30,23 @@ Every figure below comes from one `signoff run signoff/diotra.toml` of the commi
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.1979 V | 1.1997 V | 1.2006 V | met |
-| Same, 10 mismatch samples at 27 C (comparator offset included) | 1.182 to 1.218 V | 1.1933 to 1.2076 V over all 30 samples | | | met |
-| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1893 V | 1.1870 V | 1.1858 V | met |
+| Same, 10 mismatch samples at 27 C at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1907 to 1.2057 V over all 30 samples | | | met |
+| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1893 V | 1.1953 V | 1.1858 V | met |
 | Highest output, same | at most 1.236 V | 1.2105 V | 1.2169 V | 1.2171 V | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 143 mV | 111 mV | 155 mV | open at ff_hot |
-| Phase margin at 0.1 and 10 mA | at least 45 deg | 75.4, 77.7 deg | 74.7, 79.0 deg | 74.9, 77.3 deg | met |
-| Unity-gain frequency at 0.1 and 10 mA | | 0.39, 0.87 MHz | 0.42, 0.75 MHz | 0.40, 1.01 MHz | |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 123 mV | 98 mV | 139 mV | met |
+| Phase margin at 0.1 and 10 mA | at least 45 deg | 85.5, 89.6 deg | 83.5, 90.8 deg | 85.6, 89.0 deg | met |
+| Unity-gain frequency at 0.1 and 10 mA | | 0.51, 1.34 MHz | 0.59, 1.17 MHz | 0.51, 1.54 MHz | |
 | Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.8 dB | 36.8 dB | 39.2 dB | met |
 | Reference rejection at 10 kHz | | 57.3 dB | 56.0 dB | 58.3 dB | |
 | Quiescent current, no load, clock stopped | at most 60 uA | 47.5 uA | | | met |
-| Start-up with 10 mA, output within 2% | at most 20 us | 10.2 us | 11.8 us | 10.0 us | met |
-| Reference within 1% after a 10 us ramp ends | at most 10 us | 1.7 us | 2.2 us | 1.2 us | met |
+| Start-up with 10 mA, output within 2% | at most 20 us | 10.7 us | 12.2 us | 10.0 us | met |
+| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.3 us | 3.3 us | 1.4 us | met |
 | Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | met (settled before the ramp ends) |
 | Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 30.4 ppm/C | | | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | met |
 
-The untrimmed output at code 10000 is 1.206 V at tt, 1.226 V at ss_cold and 1.201 V at ff_hot, so the plus and minus 11% of the ladder leaves most of its range in hand. Releasing the 10 mA load overshoots to 1.357 V, which no row bounds. The model, the drawn reference core, the logic's OpenROAD flow and the planted faults are not built yet. Every open item stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the design failures met and the attempts on the open undershoot row.
+The untrimmed output at code 10000 is 1.206 V at tt, 1.226 V at ss_cold and 1.201 V at ff_hot, so the plus and minus 11% of the ladder leaves most of its range in hand. Releasing the 10 mA load overshoots to 1.337 V, which no row bounds. The Python model, the drawn reference core, the logic's OpenROAD flow and the planted faults are not built yet. Every open item stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the design failures met.
 
 ## Using it
 
@@ -64,7 +64,7 @@ Run the tests and the sign-off, as CI does:
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. `signoff run signoff/diotra.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in `signoff/diotra.limits.toml`, which is a locked copy of the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone and fails on SIGNOFF FAIL. A whole run takes under 3 minutes on 8 cores.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. `signoff run signoff/diotra.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the limits in `signoff/diotra.limits.toml`, which is a locked copy of the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone and fails on SIGNOFF FAIL. A whole run took 2.5 minutes on 8 cores (`.ci/run` on a clean clone, installation included).
 
 ## Files
 

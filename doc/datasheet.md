@@ -40,11 +40,11 @@ Raising the code lowers VOUT by about 0.7% a step. The 32 codes span about plus 
 |---|---|---|
 | Reference | `cells/ref.spice` | Beta multiplier and subthreshold stack, 0.78 V at zero drift, scaled to 0.6 V, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. |
 | Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA, start-up and fast pull-downs on the pass gate. |
-| Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 120 kohm divider legs and a 120 kohm bleed. |
+| Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed. |
 | Ladder | `cells/ladder.spice` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, at most 8.2 kohm at ss_cold. |
 | Comparator | `cells/comparator.spice` | StrongARM with an SR latch, 20 pF of MIM on TREF, 2.46 mV offset sigma at tt. |
 | Trim logic | `rtl/trim_sar.sv` | 5-bit binary search on the falling edge of TCLK. |
 
 ## Area
 
-The reference core is not drawn yet, so no area is reported. The MIM capacitors alone (12 pF Miller, 4 pF fast pull-down coupling and 20 pF on TREF) take about 18,000 um2.
+The reference core is not drawn yet, so no area is reported. The MIM capacitors alone (12 pF Miller, 4 pF fast pull-down coupling, 8 pF across the divider and 20 pF on TREF) take about 22,200 um2.

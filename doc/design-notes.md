@@ -15,7 +15,7 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 ## Ladder
 
 - **Slow switches at ss_cold.** One-micron switches measured 80 kohm in series at ss_cold against 14 kohm at tt, because their gate drive is near threshold with body effect. The widths are now graded from 3 um at the leaf to 10 um at the root, 8.2 kohm worst case (`ladder_tree`, ss_cold).
-- **FB capacitance above budget.** Switches left on in unselected branches tie the whole tree to the ladder, so FB sees about 0.96 pF rather than one path. Halving the widths would meet 0.6 pF but double the resistance. The widths were kept because the loop crosses over below 1 MHz, where the FB pole costs little phase (`loop`).
+- **FB capacitance above budget.** Switches left on in unselected branches tie the whole tree to the ladder, so FB sees about 0.96 pF rather than one path. Halving the widths would meet 0.6 pF but double the resistance. The widths were kept because the 8 pF across the divider's top leg cancels the FB pole, and the phase margin stays above 83 deg (`loop`).
 
 ## Comparator and logic
 
@@ -35,13 +35,14 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 
 ## Load step at ff_hot
 
-The undershoot is 155 mV at ff_hot against 150 mV (`load_step`, ff_hot), 143 mV at tt and 111 mV at ss_cold. The pass gate must fall 172 mV for the first decade of current at ff_hot, because the short device has a poor subthreshold slope, and the amplifier cannot follow the first 100 ns of the edge. Three attempts are recorded:
+The undershoot was 155 mV at ff_hot against 150 mV (`load_step`, ff_hot). The pass gate must fall 172 mV for the first decade of current at ff_hot, because the short device has a poor subthreshold slope, and the amplifier could not follow the first 100 ns of the edge. Four attempts are recorded:
 
 | Attempt | Change | Undershoot at ff_hot |
 |---|---|---|
-| Start | Cc 12 pF, 4 pF common-gate fast pull-down, adaptive bias at 2% of the pass current | 159 mV |
+| Start | Cc 12 pF, 4 pF common-gate fast pull-down, adaptive bias at 2% of the pass current, 0.1 pF from VOUT to the divider | 159 mV |
 | 1 | Fast pull-down coupling from 4 to 8 pF | 156 mV |
 | 2 | Adaptive bias at 5% of the pass current, coupling back at 4 pF | 154 mV |
 | 3 | Start-up detector firing 40 mV below VREF instead of 50 mV | 149 mV, but the detector sat half on in regulation at ss_cold, so it was returned to about 50 mV (155 mV) |
+| 4 | 8 pF from VOUT to the top of the ladder instead of 0.1 pF | 138.5 mV |
 
-A faster tail for the detector (2 uA) and a stronger pull-down device each made it worse (155 and 154 mV). The row stays open. The next candidates are a fast pull-down biased with a matched current into the gate, so it conducts at once without offsetting the loop, and a longer pass device with a better subthreshold slope.
+A faster tail for the detector (2 uA) and a stronger pull-down device each made it worse (155 and 154 mV). The fourth attempt fixed it. The divider halves a VOUT step at FB, so the amplifier and the start-up detector saw only half of a fast drop. With 8 pF across the top leg, a fast drop reaches FB nearly whole. The capacitor also puts a zero below the unity-gain frequency, which raised the phase margin from about 75 to 84 deg or more and the unity-gain frequency at 10 mA from 0.9 to 1.3 MHz at tt (`loop`). It was tried at 2, 4 and 8 pF (146, 142 and 138.5 mV).
