@@ -63,6 +63,16 @@ let offset = ($lo + $hi)/2
 let offset_mv = 1000*offset
 echo "offset_mv = $&offset_mv"
 
+* Void the offset when the search ran into either end, because a dead comparator lands there
+let low_end = $lo
+let high_end = $hi
+if low_end lt -0.0299
+  echo "offset_mv = failed"
+end
+if high_end gt 0.0299
+  echo "offset_mv = failed"
+end
+
 * Decide at 0.5 mV either side of the trip point
 let above = offset + 0.5m
 let below = offset - 0.5m
@@ -92,6 +102,9 @@ meas tran dec_second find v(dec) at=8.9u > /dev/null
 meas tran dec_third find v(dec) at=9.9u > /dev/null
 let overdrive_ok = (dec_first gt vhalf) * (dec_second lt vhalf) * (dec_third gt vhalf)
 echo "overdrive_ok = $&overdrive_ok"
+if overdrive_ok lt 0.5
+  echo "offset_mv = failed"
+end
 
 * Count dec transitions after the first decision, two if the repeated last decision leaves no glitch
 let high = v(dec) gt vhalf
