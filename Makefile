@@ -16,7 +16,7 @@ AT = $(if $(TEMP),--at temp=$(TEMP))
 
 BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator
 
-.PHONY: all logic sim trim test test-measure test-logic signoff layout extract yield clean
+.PHONY: all logic sim trim crossings test test-measure test-logic signoff layout extract yield clean
 
 all: logic
 
@@ -34,6 +34,11 @@ sim: logic
 # whole circuit with the on-chip search
 trim: logic
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER) $(AT) --samples 0
+
+# shortest benches at the crossings of the specification ranges
+CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_cold_high
+crossings: logic
+	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 test: test-measure signoff
 

@@ -2,13 +2,13 @@
 # Trim logic testbench
 set -euo pipefail
 
-build=build/logic
+# Build apart from build/logic/trim_sar, which benches may be loading at the same time
+build=build/logic/testbench
 log="$build/trim_sar_tb.log"
 mkdir -p "$build"
 
-# Compile the logic for d_cosim and the testbench
-echo "compiling rtl/trim_sar.sv"
-iverilog -g2012 -o "$build/trim_sar" rtl/trim_sar.sv
+# Compile the testbench
+echo "compiling tests/trim_sar_tb.sv"
 iverilog -g2012 -o "$build/trim_sar_tb" rtl/trim_sar.sv tests/trim_sar_tb.sv
 
 # Run, then insist on both result lines

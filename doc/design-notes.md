@@ -46,3 +46,15 @@ The undershoot was 155 mV at ff_hot against 150 mV (`load_step`, ff_hot). The pa
 | 4 | 8 pF from VOUT to the top of the ladder instead of 0.1 pF | 138.5 mV |
 
 A faster tail for the detector (2 uA) and a stronger pull-down device each made it worse (155 and 154 mV). The fourth attempt fixed it. The divider halves a VOUT step at FB, so the amplifier and the start-up detector saw only half of a fast drop. With 8 pF across the top leg, a fast drop reaches FB nearly whole. The capacitor also puts a zero below the unity-gain frequency, which raised the phase margin from about 75 to 84 deg or more and the unity-gain frequency at 10 mA from 0.9 to 1.3 MHz at tt (`loop`). It was tried at 2, 4 and 8 pF (146, 142 and 138.5 mV).
+
+## Crossings
+
+`make crossings` runs the shortest benches at four corners beyond the three of the sign-off: ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, and each process with its passives at the other extreme (ss, -40 C, 1.62 V with resistors and capacitors low, ff, 85 C, 1.98 V with them high). Every block works at each of them. Every row held, with two thin margins:
+
+| Crossing | Figure | Limit |
+|---|---|---|
+| ff, 85 C, 1.98 V, passives high | undershoot 148.6 mV | 150 mV |
+| ff, 85 C, 1.98 V, passives high | supply rejection 35.9 dB | 34 dB |
+| ss, -40 C, 1.62 V, passives low | quiescent current 60.9 uA | 60 uA at tt only |
+
+The quiescent current is bounded at the typical corner only. The low resistors raise the divider and bleed currents from 20 to about 25 uA, which accounts for most of the rise.
