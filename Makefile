@@ -14,7 +14,7 @@ corner_ff_hot := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error unknown corner '$(CORNER)'; known corners: tt, ss (ss_cold), ff (ff_hot)))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator
+BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic ladder_tree ref_temp ref_cell_start comparator_sar
 
 .PHONY: all logic sim trim crossings test test-measure test-logic signoff layout extract yield clean
 
