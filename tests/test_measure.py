@@ -181,25 +181,17 @@ def test_missing_table_fails(tmp_path):
         measure.read_table(tmp_path / "absent.txt", [0, 1])
 
 
-def test_garbled_table_fails(tmp_path):
-    table = tmp_path / "bad.txt"
-    table.write_text("0 1.2\n1e-6 nonsense\n")
-    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
-        measure.read_table(table, [0, 1])
-
-
-def test_short_row_fails(tmp_path):
-    table = tmp_path / "short.txt"
-    table.write_text("0 1.2 3\n1e-6 1.2\n")
-    with pytest.raises(measure.MeasureError, match="columns"):
-        measure.read_table(table, [0, 2])
-
-
-def test_empty_table_fails(tmp_path):
-    table = tmp_path / "empty.txt"
-    table.write_text("")
-    with pytest.raises(measure.MeasureError, match="fewer than"):
-        measure.read_table(table, [0, 1])
+@pytest.mark.parametrize("text, columns, message", [
+    ("0 1.2\n1e-6 nonsense\n", [0, 1], "not a row of numbers"),
+    ("0 1.2 3\n1e-6 1.2\n", [0, 2], "columns"),
+    ("", [0, 1], "fewer than"),
+    ("0 1.2\n1e-6 nan\n", [0, 1], "not finite"),
+])
+def test_garbled_table_fails(tmp_path, text, columns, message):
+    table = tmp_path / "table.txt"
+    table.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_table(table, columns)
 
 
 def test_loop_cli_fails_on_a_missing_table(tmp_path):

@@ -54,6 +54,16 @@ module trim_sar_tb;
         check(code == 5'b10000 && half == 1'b1 && done == 1'b0, what);
     endtask
 
+    // Release reset between clock edges, then check that the logic stays idle
+    task automatic release_reset(input int edges, input string what);
+        @(posedge clk);
+        #(HALF_PERIOD / 2);
+        rst_n = 1'b1;
+        repeat (edges) @(negedge clk);
+        #1;
+        check_reset_state(what);
+    endtask
+
     // Raise start, hold it for hold_clocks falling edges and follow the search until done
     task automatic search(input int crossing_value, input int hold_clocks, input string what);
         int edges;
@@ -142,12 +152,7 @@ module trim_sar_tb;
         repeat (2) @(negedge clk);
         #1;
         check_reset_state("reset held over falling edges");
-        @(posedge clk);
-        #(HALF_PERIOD / 2);
-        rst_n = 1'b1;
-        repeat (3) @(negedge clk);
-        #1;
-        check_reset_state("no search after reset release");
+        release_reset(3, "no search after reset release");
         search(27, 2, "search after reset");
 
         // Hold start high through a reset: no search until start falls and rises again
@@ -158,12 +163,7 @@ module trim_sar_tb;
         rst_n = 1'b0;
         #1;
         check_reset_state("reset with start high");
-        @(posedge clk);
-        #(HALF_PERIOD / 2);
-        rst_n = 1'b1;
-        repeat (4) @(negedge clk);
-        #1;
-        check_reset_state("no search while start stayed high through reset");
+        release_reset(4, "no search while start stayed high through reset");
         @(posedge clk);
         start = 1'b0;
         repeat (2) @(negedge clk);
