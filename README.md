@@ -60,7 +60,7 @@ Run the tests and the sign-off, as CI does:
 
     make test
 
-`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot). `make layout`, `make extract` and `make yield` stop with an error until the drawn core and the model exist.
+`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make layout`, `make extract` and `make yield` stop with an error until the drawn core and the model exist.
 
 ## Sign-off
 
@@ -75,4 +75,4 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 | `benches/` | ngspice decks, the temperature command bench and the measurement script |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Measurement tests and the trim logic testbench |
-| `doc/` | Datasheet, design review table and design notes |
+| `doc/` | Datasheet, design review table, design notes, and plots that `doc/plots.py` draws from the last sign-off run |
