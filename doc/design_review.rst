@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures quoted come from the last ``signoff run signoff/diotra.toml`` on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +20,12 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR2
      - The StrongARM input draws charge when it decides. Behind the tester's 1 kohm a small TREF node dips by tens of millivolts and biases every trial.
      - serious
-     - 20 pF of MIM on the TREF input inside the comparator. The decision draws about 30 fC, so the dip is about 1.5 mV and settles in 0.2 us.
+     - 20 pF of MIM on the TREF input inside the comparator. The decision draws about 30 fC, so the dip is about 1.5 mV and settles in 0.2 us (one transient at tt, made while the comparator was designed and not kept as a bench).
      - ``comparator`` bench, driven through the 1 kohm, and the ``trim`` bench at every corner.
    * - DR3
      - The CTAT term follows the nfet threshold, so a process shift of 8 to 12% could exhaust the trim range.
      - serious
-     - Measured on this kit, the reference moves by -2.2% to +3.4% over process and 3-sigma mismatch together, well inside the 8.5% budget, so no threshold-tracking bias was added.
+     - The reference moves by -2.2% to +3.4% over process and 3-sigma mismatch together, well inside the 8.5% budget, so no threshold-tracking bias was added. That spread comes from ``ref_temp`` runs with 30 mismatch samples at each corner, made while the reference was designed, because no row draws samples for that bench.
      - ``ref_temp`` bench at tt, ss and ff with 30 mismatch samples. The ``trim`` bench prints the untrimmed output and the code found.
    * - DR4
      - At power-up the adaptive bias is zero, and the 1 uA tail alone needs more than 15 us to pull the pass gate down.

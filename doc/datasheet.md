@@ -1,6 +1,6 @@
 # DIOTRA datasheet
 
-DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. The measured figures are in the results table of the README, each with the run and corner that produced it.
+DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. The measured figures are in the results table of the README, each with the run and corner that produced it. The few figures quoted here come from the same `signoff run signoff/diotra.toml` on the schematic at tt, except the tree resistance, which comes from `make sim` of the `ladder_tree` bench at ss_cold, and the reference current, from an operating point of the whole circuit at tt with each block on its own supply source.
 
 ## Pins
 

@@ -10,7 +10,7 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 - **No start at ss_cold.** `x2` floated up with the supply while the sinks were off and cut off every pfet cascode. `xmsx` now holds `x2` low while the start-up is active. The pull-up of the detect node was also moved from `pg` to a stack from VIN, because from `pg` it stopped near 0.8 V.
 - **Slow start at ss_cold (3.7 us).** A strong injector held `pg` near `ng`. Smaller injectors (1/1 um) bring it to 1.1 us (`ref_cell_start`, ss_cold).
 - **Residual start-up current.** The detect pull-up still draws 27.5 nA at ff_hot once the core runs. Almost all of it flows from VIN to ground and not into the core (1.4 pA). A longer stack cut it to 10.8 nA but slowed the ss_cold start to 6.5 us, so four devices were kept.
-- **Process term smaller than planned.** The Vgs of the CTAT device moves only about 15 mV between corners on this kit, so the threshold-tracking bias of the plan was not added. The reference stays within -2.2% to +3.4% over process and 3-sigma mismatch (`ref_temp`, 30 samples at each corner).
+- **Process term smaller than planned.** The Vgs of the CTAT device moves only about 15 mV between corners on this kit, so the threshold-tracking bias of the plan was not added. The reference stays within -2.2% to +3.4% over process and 3-sigma mismatch (`ref_temp` with 30 mismatch samples at each corner, run while the reference was designed).
 
 ## Ladder
 
