@@ -72,6 +72,24 @@ def undershoot(time, value, step, window):
     return float(np.mean(value[before]) - np.min(value[during]))
 
 
+def overshoot(time, value, step, window):
+    """Rise above the level just before step, within window after it, in volts."""
+    before = (time >= step - 1e-6) & (time < step)
+    during = (time >= step) & (time <= step + window)
+    if not before.any() or not during.any():
+        raise MeasureError("the run does not cover the step and its window")
+    return float(np.max(value[during]) - np.mean(value[before]))
+
+
+def release_peak(time, value, release):
+    """Rise above the final level (the last microsecond of the run) after release, in volts."""
+    if release < time[0] or time[-1] - 1e-6 <= release:
+        raise MeasureError(f"release at {release:g} s leaves no settled end in the run ({time[0]:g} to {time[-1]:g} s)")
+    final = time >= time[-1] - 1e-6
+    after = time >= release
+    return float(np.max(value[after]) - np.mean(value[final]))
+
+
 def phase_margin(frequency, gain):
     """Phase margin and unity-gain frequency of a loop gain given as complex values.
 
@@ -141,6 +159,17 @@ def main(argv=None):
     drop.add_argument("--window", type=float, required=True)
     drop.add_argument("--name", required=True)
 
+    rise = verbs.add_parser("overshoot", help="overshoot in mV")
+    rise.add_argument("table")
+    rise.add_argument("--step", type=float, required=True)
+    rise.add_argument("--window", type=float, required=True)
+    rise.add_argument("--name", required=True)
+
+    release = verbs.add_parser("release", help="overshoot after a load release in mV")
+    release.add_argument("table")
+    release.add_argument("--release", type=float, required=True)
+    release.add_argument("--name", required=True)
+
     loop = verbs.add_parser("loop", help="phase margin and unity-gain frequency")
     loop.add_argument("table")
 
@@ -167,6 +196,12 @@ def main(argv=None):
         elif arguments.verb == "undershoot":
             time, value = read_table(arguments.table, [0, 1])
             print(f"{arguments.name} = {undershoot(time, value, arguments.step, arguments.window) * 1e3:.3f}")
+        elif arguments.verb == "overshoot":
+            time, value = read_table(arguments.table, [0, 1])
+            print(f"{arguments.name} = {overshoot(time, value, arguments.step, arguments.window) * 1e3:.3f}")
+        elif arguments.verb == "release":
+            time, value = read_table(arguments.table, [0, 1])
+            print(f"{arguments.name} = {release_peak(time, value, arguments.release) * 1e3:.3f}")
         elif arguments.verb == "loop":
             frequency, real, imaginary = read_table(arguments.table, [0, 1, 2])
             margin, crossing = phase_margin(frequency, real + 1j * imaginary)

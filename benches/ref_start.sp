@@ -3,9 +3,6 @@ DIOTRA reference start-up
 .param vstart=0 tramp=10u
 .csparam vdd_cs={vdd}
 
-* give every node 1 Gohm to ground, so the operating point at zero supply is defined
-.option rshunt=1e9
-
 vin vin 0 pwl(0 {vstart} {tramp} {vdd})
 iload vout 0 1m
 cload vout 0 200p $ the core's own decoupling

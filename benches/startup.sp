@@ -3,9 +3,6 @@ DIOTRA start-up with 10 mA
 .param vstart=0
 .csparam vdd_cs={vdd}
 
-* give every node 1 Gohm to ground, so the operating point at zero supply is defined
-.option rshunt=1e9
-
 * supply ramp over 10 us, 120 ohm load
 vin vin 0 pwl(0 {vstart} 10u {vdd})
 rload vout 0 120

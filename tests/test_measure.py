@@ -114,6 +114,82 @@ def test_undershoot_needs_the_step_inside_the_run():
         measure.undershoot(time, np.ones_like(time), 20e-6, 5e-6)
 
 
+# overshoot on the rising step and on release
+
+def bump(time, at, height, width=0.2e-6):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def test_overshoot_of_a_known_rise():
+    time = np.linspace(0, 60e-6, 60001)
+    value = 1.2 + bump(time, 20.8e-6, 0.139)
+    assert measure.overshoot(time, value, 20e-6, 2e-6) == pytest.approx(0.139, rel=1e-3)
+
+
+def test_overshoot_ignores_a_dip_and_rises_outside_its_window():
+    time = np.linspace(0, 60e-6, 60001)
+    value = (1.2 - bump(time, 20.8e-6, 0.1) + bump(time, 10e-6, 0.3) + bump(time, 23e-6, 0.3)
+             + bump(time, 40.5e-6, 0.3))
+    assert measure.overshoot(time, value, 20e-6, 2e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_picks_the_higher_of_two_rises_in_either_order():
+    time = np.linspace(0, 60e-6, 60001)
+    first = 1.2 + bump(time, 20.8e-6, 0.05) + bump(time, 21.6e-6, 0.12)
+    second = 1.2 + bump(time, 20.8e-6, 0.12) + bump(time, 21.6e-6, 0.05)
+    assert measure.overshoot(time, first, 20e-6, 2e-6) == pytest.approx(0.12, rel=1e-3)
+    assert measure.overshoot(time, second, 20e-6, 2e-6) == pytest.approx(0.12, rel=1e-3)
+
+
+def test_release_peak_is_taken_from_the_final_level():
+    time = np.linspace(0, 60e-6, 60001)
+    value = np.where(time < 40e-6, 1.19, 1.21) + bump(time, 41e-6, 0.13) + bump(time, 21e-6, 0.3)
+    assert measure.release_peak(time, value, 40e-6) == pytest.approx(0.13, rel=1e-3)
+
+
+def test_release_peak_picks_the_higher_of_two_rises_in_either_order():
+    time = np.linspace(0, 60e-6, 60001)
+    first = 1.2 + bump(time, 41e-6, 0.04) + bump(time, 45e-6, 0.11)
+    second = 1.2 + bump(time, 41e-6, 0.11) + bump(time, 45e-6, 0.04)
+    assert measure.release_peak(time, first, 40e-6) == pytest.approx(0.11, rel=1e-3)
+    assert measure.release_peak(time, second, 40e-6) == pytest.approx(0.11, rel=1e-3)
+
+
+def test_overshoot_needs_the_step_inside_the_run():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.ones_like(time), 20e-6, 2e-6)
+
+
+@pytest.mark.parametrize("release", [70e-6, 59.5e-6, -1e-6])
+def test_release_peak_needs_a_settled_end_after_the_release(release):
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(measure.MeasureError, match="no settled end"):
+        measure.release_peak(time, np.ones_like(time), release)
+
+
+def test_overshoot_cli_reports_both_figures_in_millivolts(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 30001)
+    value = np.where(time < 40e-6, 1.2, 1.205) + bump(time, 20.8e-6, 0.139) + bump(time, 40.6e-6, 0.137)
+    table = write(tmp_path / "vout.txt", zip(time, value))
+    assert measure.main(["overshoot", str(table), "--step", "20e-6", "--window", "2e-6",
+                         "--name", "overshoot_mv"]) == 0
+    assert measure.main(["release", str(table), "--release", "40e-6", "--name", "release_mv"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("overshoot_mv = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(139.0, abs=0.2)
+    assert lines[1].startswith("release_mv = ")
+    assert float(lines[1].split("=")[1]) == pytest.approx(137.0, abs=0.2)
+
+
+@pytest.mark.parametrize("command", [["overshoot", "--step", "20e-6", "--window", "2e-6"], ["release", "--release", "40e-6"]])
+def test_overshoot_cli_fails_on_a_missing_or_garbled_table(tmp_path, command):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.2\n20e-6 1.2\n20.5e-6 overflow\n")
+    for table in (tmp_path / "absent.txt", garbled):
+        assert measure.main([command[0], str(table), *command[1:], "--name", "x"]) == 1
+
+
 # phase margin
 
 def two_pole_loop(frequency, gain, first, second):
