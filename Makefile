@@ -4,7 +4,9 @@ CORNER ?= tt
 TEMP ?=
 JOBS ?= $(shell nproc)
 CONFIG := signoff/diotra.toml
+CORE_CONFIG := signoff/refcore.toml
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON)
 
 corner_tt := tt
 corner_ss := ss_cold
@@ -14,11 +16,13 @@ corner_ff_hot := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error unknown corner '$(CORNER)'; known corners: tt, ss (ss_cold), ff (ff_hot)))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic ladder_tree ref_temp ref_cell_start comparator_sar
+BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic ladder_tree ref_temp comparator_sar
+# These probe device currents, which only the schematic names
+SCHEMATIC_BENCHES := ref_cell_start
 
-.PHONY: all logic sim trim crossings test test-measure test-logic signoff layout extract yield clean
+.PHONY: all logic sim trim crossings tempco-mismatch test test-measure test-logic signoff layout layout-plot extract yield clean
 
-all: logic
+all: logic layout
 
 # compile the trim logic for d_cosim
 logic: build/logic/trim_sar
@@ -27,18 +31,35 @@ build/logic/trim_sar: rtl/trim_sar.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# drawn reference core, leaf cells and the top for the plot
+# Redrawn on every call, because a planted fault patches the script in a copied tree.
+layout:
+	$(LAYOUT_PYTHON) layout/refcore.py
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) doc/layout_plot.py
+
+# LVS match and extracted netlists in build/extracted
+extract: layout
+	signoff extract $(CORE_CONFIG) ref ladder
+
 # every bench at one corner
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) $(AT) -j $(JOBS)
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/signoff/diotra-schematic --corner $(SIGNOFF_CORNER) $(AT) -j $(JOBS)
 
 # whole circuit with the on-chip search
-trim: logic
+trim: logic layout
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER) $(AT) --samples 0
 
 # shortest benches at the crossings of the specification ranges
 CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_cold_high
-crossings: logic
+crossings: logic layout
 	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# temperature rows under mismatch on the extracted core, outside CI
+tempco-mismatch: logic layout
+	signoff sim benches/tempco_mismatch.toml tempco --samples 10 -j $(JOBS)
 
 test: test-measure signoff
 
@@ -48,11 +69,12 @@ test-measure:
 test-logic:
 	bash tests/run_trim_sar_tb.sh
 
-signoff: logic
+signoff: logic layout
+	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
-layout extract yield:
-	@echo "make $@: the drawn reference core and the model are not built yet (see signoff/pending)" >&2
+yield:
+	@echo "make $@: the model is not built yet (see signoff/pending)" >&2
 	@exit 1
 
 clean:

@@ -26,9 +26,48 @@ xr r vss vss sky130_fd_pr__res_high_po w=1.41 l=170 $ 40 kohm, about 1 uA per br
 xmpaa pa pg vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit at 0.5 uA, long for output resistance
 xmpab pa pg vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit at 0.5 uA, long for output resistance
 xmpca a2 x2 pa vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, 1 uA
-xma2 a2 a2 r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, raises a2 enough to bias the core cascode
-xmncb vin a2 db vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold and wide, keeps xmb2a saturated
-xmb2a db a2 x2 vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 12.5 times xma2, width trimmed for zero drift
+* The pair is listed finger by finger as drawn, because 1 um fingers carry less
+* ptat voltage than one wide device of the same ratio. 37 to 2 sets zero drift.
+xma2_1 a2 a2 r vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, raises a2 enough to bias the core cascode
+xma2_2 a2 a2 r vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, raises a2 enough to bias the core cascode
+xmncb vin a2 db vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold and wide, keeps xmb2 saturated
+xmb2_1 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_2 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_3 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_4 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_5 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_6 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_7 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_8 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_9 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_10 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_11 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_12 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_13 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_14 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_15 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_16 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_17 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_18 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_19 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_20 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_21 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_22 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_23 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_24 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_25 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_26 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_27 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_28 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_29 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_30 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_31 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_32 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_33 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_34 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_35 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_36 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
+xmb2_37 db a2 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of 37 fingers, 18.5 times xma2
 xmska x2 ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nfet unit, sinks the follower and the ctat device
 xmskb x2 ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nfet unit, sinks the follower and the ctat device
 

@@ -1,0 +1,324 @@
+"""SKY130 device shapes for the reference core"""
+
+import math
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "rpm": (86, 20),
+    "li_label": (67, 5),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+}
+
+GRID = 0.005
+
+# Drawn sizes, um
+CONTACT = 0.17
+CONTACT_SPACE = 0.17
+MCON_SPACE = 0.19
+SD = 0.29
+SD_INNER = 0.33
+TRACK = 0.3
+DROP = 0.26
+VIA1 = 0.15
+VIA2 = 0.2
+SPINE = 0.34
+RES_CONTACT = (0.19, 2.0)
+RES_CONTACT_SPACE = 0.52
+RES_HEAD = 2.08
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+class Canvas:
+    """One cell of a layout, drawn in microns"""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def hwire(self, layer, x0, x1, y, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin=0.0):
+        """Fill a box with as many square cuts as fit, centred, and return their count."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+        ny = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+        left = down((x0 + x1 - nx * pitch + space) / 2)
+        bottom = down((y0 + y1 - ny * pitch + space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return nx * ny
+
+    # Contacts and vias centred on a point
+    def via1(self, x, y):
+        self.box("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        self.box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+        self.box("met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+        self.box("met3", x - SPINE / 2, y - SPINE / 2, x + SPINE / 2, y + SPINE / 2)
+
+    def mcon(self, x, y, pad=True):
+        """An mcon with its met1 pad, and an li pad unless it sits on li already."""
+        self.box("mcon", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+        if pad:
+            self.box("li", x - CONTACT / 2, y - 0.165, x + CONTACT / 2, y + 0.165)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def poly_contact(self, x, y):
+        """A gate contact on poly, with its li pad and npc."""
+        half = CONTACT / 2
+        self.box("licon", x - half, y - half, x + half, y + half)
+        self.box("poly", x - half - 0.08, y - half - 0.05, x + half + 0.08, y + half + 0.05)
+        self.box("npc", x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+        self.box("li", x - half - 0.08, y - half, x + half + 0.08, y + half)
+
+
+class Mos:
+    """A transistor of one or more fingers on one strip of diffusion.
+
+    The strip runs along x with its gates across it. Columns of source and
+    drain contacts alternate from the left, starting with the source. A poly
+    bar joins the gates above the strip (or below it with flip) and its li
+    runner ends in a gate pad beyond the strip's right end.
+    """
+
+    def __init__(self, canvas, x, y, kind, w, l, fingers=1, lvt=False, flip=False, pad_side="right"):
+        self.kind, self.w, self.l, self.fingers = kind, w, l, fingers
+        self.x, self.y = x, y
+        pitch_inner = SD_INNER + l
+        self.length = 2 * SD + fingers * l + (fingers - 1) * SD_INNER
+        sign = -1 if flip else 1
+
+        # Diffusion and gates
+        canvas.box("diff", x, y, x + self.length, y + w)
+        self.gates = []
+        for finger in range(fingers):
+            gx = x + SD + finger * pitch_inner
+            self.gates.append(gx + l / 2)
+            if flip:
+                canvas.box("poly", gx, y - 0.49, gx + l, y + w + 0.13)
+            else:
+                canvas.box("poly", gx, y - 0.13, gx + l, y + w + 0.49)
+
+        # Source and drain columns
+        self.columns = []
+        centres = [x + SD / 2] + [x + SD + (k + 1) * l + k * SD_INNER + SD_INNER / 2 for k in range(fingers - 1)]
+        centres.append(x + self.length - SD / 2)
+        for cx in centres:
+            self._column(canvas, snap(cx), y, w)
+            self.columns.append(snap(cx))
+
+        # Gate bar, runner and pad
+        edge = y + w if not flip else y
+        bar_near, bar_far = edge + sign * 0.13, edge + sign * 0.49
+        runner = edge + sign * 0.325
+        pad_x = x + self.length + 0.45 if pad_side == "right" else x - 0.45
+        bar_x0 = min(self.gates[0] - l / 2, pad_x)
+        bar_x1 = max(self.gates[-1] + l / 2, pad_x)
+        canvas.box("poly", bar_x0, bar_near, bar_x1, bar_far)
+        contacts = [pad_x] + (self.gates if l >= 0.33 else [])
+        for cx in contacts:
+            canvas.poly_contact(cx, runner)
+        canvas.box("npc", min(contacts) - 0.185, runner - 0.185, max(contacts) + 0.185, runner + 0.185)
+        canvas.box("li", min(contacts) - 0.085, runner - 0.085, max(contacts) + 0.085, runner + 0.085)
+        canvas.mcon(pad_x, runner, pad=False)
+        self.gate = (snap(pad_x), snap(runner))
+        low, high = sorted((y, edge + sign * 0.49))
+        self.bbox = (min(x, pad_x - 0.165), low, max(x + self.length, pad_x + 0.165), max(high, y + w))
+
+        # Implants
+        implant = "nsdm" if kind == "n" else "psdm"
+        canvas.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + w + 0.125)
+        if lvt:
+            canvas.box("lvtn", x - 0.18 + SD, y - 0.18, x + self.length - SD + 0.18, y + w + 0.18)
+
+    def _column(self, canvas, cx, y, w):
+        """Contacts down one source or drain column, li over them, met1 over li."""
+        count = max(1, int((w - 0.08 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
+        span = count * CONTACT + (count - 1) * CONTACT_SPACE
+        bottom = down(y + (w - span) / 2)
+        for k in range(count):
+            y0 = bottom + k * (CONTACT + CONTACT_SPACE)
+            canvas.box("licon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
+        mcons = max(1, int((span + 0.16 + MCON_SPACE) / (CONTACT + MCON_SPACE) + 1e-6))
+        mspan = mcons * CONTACT + (mcons - 1) * MCON_SPACE
+        mbottom = down(y + (w - mspan) / 2)
+        for k in range(mcons):
+            y0 = mbottom + k * (CONTACT + MCON_SPACE)
+            canvas.box("mcon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
+        canvas.box("li", cx - CONTACT / 2, min(bottom - 0.08, mbottom), cx + CONTACT / 2, max(bottom + span + 0.08, mbottom + mspan))
+        canvas.box("met1", cx - DROP / 2, min(mbottom - 0.06, y), cx + DROP / 2, max(mbottom + mspan + 0.06, y + w))
+
+    @property
+    def source(self):
+        return self.columns[0::2]
+
+    @property
+    def drain(self):
+        return self.columns[1::2]
+
+
+class Resistor:
+    """A straight res_high_po strip running along y, with a contact head at each end.
+
+    The marker layers are drawn over a whole array by markers().
+    """
+
+    def __init__(self, canvas, x, y, w, l):
+        self.x, self.y, self.w, self.l = x, y, w, l
+        top = y + l + 2 * RES_HEAD
+        self.height = l + 2 * RES_HEAD
+        canvas.box("poly", x, y, x + w, top)
+        canvas.box("polyres", x, y + RES_HEAD, x + w, y + RES_HEAD + l)
+        count = max(1, int((w - 0.16 + RES_CONTACT_SPACE) / (RES_CONTACT[0] + RES_CONTACT_SPACE) + 1e-6))
+        span = count * RES_CONTACT[0] + (count - 1) * RES_CONTACT_SPACE
+        left = down(x + (w - span) / 2)
+        for head in (y + 0.08, top - 0.08 - RES_CONTACT[1]):
+            for k in range(count):
+                cx = left + k * (RES_CONTACT[0] + RES_CONTACT_SPACE)
+                canvas.box("licon", cx, head, cx + RES_CONTACT[0], head + RES_CONTACT[1])
+        self.ends = []
+        for y0, y1 in ((y, y + 2.16), (top - 2.16, top)):
+            canvas.box("li", x, y0, x + w, y1)
+            canvas.cuts("mcon", x, y0, x + w, y1, CONTACT, MCON_SPACE, margin=0.08)
+            canvas.box("met1", x + (0.05 if w < 0.5 else 0.03), y0 + 0.03, x + w - (0.05 if w < 0.5 else 0.03), y1 - 0.03)
+            self.ends.append((snap(x + w / 2), snap((y0 + y1) / 2)))
+
+    @property
+    def bottom(self):
+        return self.ends[0]
+
+    @property
+    def top(self):
+        return self.ends[1]
+
+
+def resistor_markers(canvas, x0, y0, x1, y1):
+    """psdm, npc and rpm over an array of res_high_po strips whose poly spans the box."""
+    canvas.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    canvas.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    grow = max(0.2, (1.27 - (x1 - x0)) / 2)
+    canvas.box("rpm", x0 - grow, y0 - 0.2, x1 + grow, y1 + 0.2)
+
+
+def tap_ring(canvas, x0, y0, x1, y1, kind):
+    """A guard ring of tap whose inner edge is the box: p tap for the substrate, n tap inside nwell.
+
+    Returns the ring's centre line as (left, bottom, right, top); li runs all round it.
+    """
+    width = CONTACT
+    left, bottom, right, top = x0 - width, y0 - width, x1 + width, y1 + width
+    for box in ((left, bottom, right, y0), (left, y1, right, top), (left, y0, x0, y1), (x1, y0, right, y1)):
+        canvas.box("tap", *box)
+        canvas.box("li", *box)
+    implant = "psdm" if kind == "p" else "nsdm"
+    for box in ((left - 0.125, bottom - 0.125, right + 0.125, y0 + 0.125),
+                (left - 0.125, y1 - 0.125, right + 0.125, top + 0.125),
+                (left - 0.125, y0 + 0.125, x0 + 0.125, y1 - 0.125),
+                (x1 - 0.125, y0 + 0.125, right + 0.125, y1 - 0.125)):
+        canvas.box(implant, *box)
+
+    # Contacts along each side
+    for x in _steps(left + 0.1, right - 0.1):
+        canvas.box("licon", x, bottom, x + CONTACT, y0)
+        canvas.box("licon", x, y1, x + CONTACT, top)
+    for y in _steps(y0 + 0.2, y1 - 0.2):
+        canvas.box("licon", left, y, x0, y + CONTACT)
+        canvas.box("licon", x1, y, right, y + CONTACT)
+    if kind == "n":
+        canvas.box("nwell", left - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
+    centre = width / 2
+    return (snap(x0 - centre), snap(y0 - centre), snap(x1 + centre), snap(y1 + centre))
+
+
+def _steps(start, stop):
+    pitch = CONTACT + CONTACT_SPACE
+    count = int((stop - start - CONTACT) / pitch + 1e-6) + 1
+    offset = down((start + stop - (count * pitch - CONTACT_SPACE)) / 2)
+    return [offset + k * pitch for k in range(count)]
+
+
+class Channel:
+    """Horizontal met2 tracks, one a net, that met1 drops meet through via1.
+
+    Tracks are drawn by finish() from the leftmost to the rightmost point
+    that reaches them, so drops and spines may be added in any order.
+    """
+
+    def __init__(self, canvas, y, nets, pitch=0.5):
+        self.canvas = canvas
+        self.y = y
+        self.pitch = pitch
+        self.tracks = {net: snap(y + TRACK / 2 + k * pitch) for k, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.top = snap(y + (len(nets) - 1) * pitch + TRACK)
+
+    def drop(self, net, x, y_from):
+        """Run met1 from a terminal at (x, y_from) to the net's track."""
+        y = self.tracks[net]
+        reach = 0.16 if y > y_from else -0.16
+        self.canvas.vwire("met1", x, min(y_from, y + reach), max(y_from, y + reach), DROP)
+        self.canvas.via1(x, y)
+        self.reach[net].append(x)
+
+    def touch(self, net, x):
+        """Extend a track to x, where a spine or a label will meet it."""
+        self.reach[net].append(x)
+
+    def finish(self):
+        for net, xs in self.reach.items():
+            if xs:
+                self.canvas.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, self.tracks[net], TRACK)
+
+
+def spine(canvas, x, points):
+    """A met3 riser at x joining tracks at the given heights through via2."""
+    ys = sorted(points)
+    canvas.vwire("met3", x, ys[0] - SPINE / 2, ys[-1] + SPINE / 2, SPINE)
+    for y in ys:
+        canvas.via2(x, y)

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Reference core layout"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import ladder  # noqa: E402
+import ref  # noqa: E402
+
+OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build" / "layout"
+GAP = 5.0
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+
+    # Draw each leaf on its own
+    for module in (ref, ladder):
+        layout = new_layout()
+        cell = module.draw(layout)
+        path = OUT / f"{cell.name}.gds"
+        layout.write(str(path))
+        box = cell.dbbox()
+        print(f"refcore: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
+
+    # Stack the ladder under the reference for the area and the plot
+    layout = new_layout()
+    top = layout.create_cell("refcore")
+    bottom = 0.0
+    for name in ("ladder", "ref"):
+        layout.read(str(OUT / f"{name}.gds"))
+        cell = layout.cell(name)
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, bottom - box.bottom)))
+        bottom += box.height() + GAP
+    path = OUT / "refcore.gds"
+    layout.write(str(path))
+    box = top.dbbox()
+    print(f"refcore: wrote {path} ({box.width():.1f} x {box.height():.1f} um, {box.area() * 1e-6:.4f} mm2 bounding box)")
+
+
+if __name__ == "__main__":
+    main()
