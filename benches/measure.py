@@ -63,22 +63,25 @@ def settle_time(time, value, start, final, tolerance):
     return max(crossing - start, 0.0)
 
 
-def undershoot(time, value, step, window):
-    """Drop below the level just before step, within window after it, in volts."""
+def step_windows(time, value, step, window):
+    """Level in the microsecond before step, and the samples within window after it."""
     before = (time >= step - 1e-6) & (time < step)
     during = (time >= step) & (time <= step + window)
     if not before.any() or not during.any():
         raise MeasureError("the run does not cover the step and its window")
-    return float(np.mean(value[before]) - np.min(value[during]))
+    return float(np.mean(value[before])), value[during]
+
+
+def undershoot(time, value, step, window):
+    """Drop below the level just before step, within window after it, in volts."""
+    level, during = step_windows(time, value, step, window)
+    return level - float(np.min(during))
 
 
 def overshoot(time, value, step, window):
     """Rise above the level just before step, within window after it, in volts."""
-    before = (time >= step - 1e-6) & (time < step)
-    during = (time >= step) & (time <= step + window)
-    if not before.any() or not during.any():
-        raise MeasureError("the run does not cover the step and its window")
-    return float(np.max(value[during]) - np.mean(value[before]))
+    level, during = step_windows(time, value, step, window)
+    return float(np.max(during)) - level
 
 
 def release_peak(time, value, release):
