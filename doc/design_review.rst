@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures quoted come from the last ``signoff run signoff/diotra.toml`` on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in the R3 rows come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - serious
      - A search starts only when a falling TCLK edge samples TRIM high after one that sampled it low, and the sampled value resets high, so TRIM is otherwise ignored.
      - ``tests/trim_sar_tb.sv`` (one-clock pulse, TRIM held past DONE, TRIM high through reset) and the ``trim`` bench, which holds TRIM high to the end.
+   * - R3.1
+     - ``ref_start_slow`` could not fail. The start-up benches put 1 Gohm from every node to ground, which started the reference with its injectors tied off.
+     - serious
+     - No bench sets a node shunt. With the gates of ``xms1`` and ``xms2`` on VSS, ``ref_start`` then gives 1020 us (never settled) for both ramps at tt and ss_cold.
+     - ``core_start`` in ``signoff/refcore.toml`` with the planted fault ``ref_startup`` (1020 us at all three corners), and the ``ref_start`` run recorded in the design notes.
+   * - R3.2
+     - The amplifier's start-up pull-down fires on the dip of a fast load step and drives the output 139 mV above its starting level at tt.
+     - moderate
+     - Not repaired yet. ``load_step`` prints ``overshoot_mv`` and ``release_mv`` so that the repair can be judged, and the design notes record the present figures.
+     - ``load_step`` bench at every corner, and ``tests/test_measure.py`` for the two measurements.
+   * - R3.7
+     - ``xmpcv`` at 6/2 is no whole number of 4/2 units, so LVS would fail.
+     - minor
+     - Every pfet of the reference is drawn from 2/2 fingers, and ``xmpcv`` is three of them.
+     - ``lvs`` of ``ref`` in ``signoff/refcore.toml``.
+   * - R3.8
+     - A bench that seeds an unlabelled inner net crashes under a layout fault, because only labelled nets keep their names.
+     - minor
+     - Every port and every net that a bench probes or seeds is labelled on metal in the top cell of its leaf (``vref``, ``ng``, ``pg``, ``r``, ``a2``, ``x2``, ``raw`` and ``s`` in ``ref``, the taps ``t1`` to ``t63`` in ``ladder``).
+     - ``core_start`` under the ``ref_startup`` fault, which runs to its end and fails on its figure. ``ref_start``, ``startup`` and ``ladder_tree`` on the extracted core.

@@ -11,6 +11,10 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 - **Slow start at ss_cold (3.7 us).** A strong injector held `pg` near `ng`. Smaller injectors (1/1 um) bring it to 1.1 us (`ref_cell_start`, ss_cold).
 - **Residual start-up current.** The detect pull-up still draws 27.5 nA at ff_hot once the core runs. Almost all of it flows from VIN to ground and not into the core (1.4 pA). A longer stack cut it to 10.8 nA but slowed the ss_cold start to 6.5 us, so four devices were kept.
 - **Process term smaller than planned.** The Vgs of the CTAT device moves only about 15 mV between corners on this kit, so the threshold-tracking bias of the plan was not added. The reference stays within -2.2% to +3.4% over process and 3-sigma mismatch (`ref_temp` with 30 mismatch samples at each corner, run while the reference was designed).
+- **Start-up hidden by node shunts.** `ref_start` and `startup` set `.option rshunt=1e9`, and the 1 Gohm from every node to ground could start the core without its injectors. With the gates of `xms1` and `xms2` tied to VSS instead of the detect node `s`, `ref_start` gave slow_us = 0 at tt and ss_cold with the shunt, and only fast_us failed. Without the shunt the same circuit never started on either ramp at tt and ss_cold (fast_us and slow_us both 1020 us, the figure that `measure.py` reports for a reference that never settles). At ff_hot it still started on the 1 ms ramp (slow_us 0) but not on the 10 us ramp (fast_us 1020 us). The shunt is gone from both benches. Both converge without it and give fast_us 2.12, 3.15 and 1.22 us and settle_us 10.51, 12.09 and 10.04 us at tt, ss_cold and ff_hot. Every figure here comes from a `signoff sim signoff/diotra.toml ref_start --samples 0` run (or `startup`) on the schematic at the named corner.
+- **Drawn core start-up.** `core_start` in `signoff/refcore.toml` runs `ref` alone on the 10 us and 1 ms ramps, with the amplifier's bias diode and mirror gates on `ibn` and its input gates and an estimated 50 fF of routing on `vref`. On the schematic it gives fast_us 0.13, 1.26 and 0.16 us at tt, ss_cold and ff_hot (`signoff sim signoff/refcore.toml core_start --schematic`). That is well below `ref_start`, where `vref` dips 3% below its final value at 11 us, after the supply ramp has ended, and that dip sets the 2.1 us at tt. The core alone shows no such dip. With the planted fault `ref_startup` applied to a copy, fast_us is 1020 us at all three corners, and slow_us is 1020 us at tt and ss_cold and 0 at ff_hot. With `xmsd` held off in a copy, so that the start-up never lets go, the DC solution put `vref` at 0.522 V at tt and the bench failed on its 0.55 to 0.65 V window.
+
+- **Drift doubled on the drawn core.** The first extracted reference drifted 57.6 ppm/C at tt against 28.0 ppm/C on the schematic, and its curve fell from cold to hot instead of bowing about 27 C (a scratch copy of the `ref_temp` bench sweeping `vref` at tt on each netlist, run with `signoff sim`). The plan draws the 2/2 against 25/2 pair as 1/2 fingers, and a 1 um finger carries less ptat voltage than one 25 um device of the same ratio. Magic's width-specific resistor models were ruled out: the schematic with those models gave the same curve as before, while the schematic with the pair split into fingers gave 57.1 ppm/C. The schematic now lists the pair finger by finger, and the count was swept over 25 to 43 fingers against two. 35 and 37 fingers gave the lowest worst case over the three corners (41.0 and 41.1 ppm/C). 37 was taken because it drifts less at tt, where the drift row is judged (30.6 against 33.6 ppm/C, with 37.5 and 41.1 ppm/C at ss_cold and ff_hot), so the pair is 2 against 37 in both views. The reference level rose from 0.602 to 0.610 V at tt, and the search takes a code about three steps higher.
 
 ## Ladder
 
@@ -46,6 +50,43 @@ The undershoot was 155 mV at ff_hot against 150 mV (`load_step`, ff_hot). The pa
 | 4 | 8 pF from VOUT to the top of the ladder instead of 0.1 pF | 138.5 mV |
 
 A faster tail for the detector (2 uA) and a stronger pull-down device each made it worse (155 and 154 mV). The fourth attempt fixed it. The divider halves a VOUT step at FB, so the amplifier and the start-up detector saw only half of a fast drop. With 8 pF across the top leg, a fast drop reaches FB nearly whole. The capacitor also puts a zero below the unity-gain frequency, which raised the phase margin from about 75 to 84 deg or more and the unity-gain frequency at 10 mA from 0.9 to 1.3 MHz at tt (`loop`). It was tried at 2, 4 and 8 pF (146, 142 and 138.5 mV).
+
+## Overshoot on the rising load step
+
+The start-up pull-down `xmsu` of the amplifier also fires on a fast dip of the output. At tt the output reaches its lowest point about 105 ns into the 0.1 to 10 mA step, and the pull-down has by then driven the pass gate so far that the output rises to 139 mV above its level before the step about 180 ns in. `load_step` prints this as overshoot_mv (the peak within 2 us of the start of the rising step, above the level in the microsecond before it) and the peak after the load is released as release_mv (above the mean of the last microsecond of the run). The circuit is not changed yet, so these are the figures of the design as it stands:
+
+| Corner | undershoot_mv | overshoot_mv | release_mv |
+|---|---|---|---|
+| tt | 122.8 | 139.0 | 126.2 |
+| ss_cold | 98.5 | 122.5 | 110.6 |
+| ff_hot | 138.5 | 19.4 | 132.9 |
+
+Each row is one `signoff sim signoff/diotra.toml load_step --samples 0 --schematic` at that corner. In a copy with the gate of `xmsu` tied to VSS, overshoot_mv fell to 0 at tt, while undershoot_mv moved only from 122.8 to 125.3 mV and release_mv stayed at 126.2 mV.
+
+## Layout
+
+The reference core is drawn by `layout/refcore.py` from the shapes in `layout/devices.py`. Each failure below is from `signoff run` with `--only drc` or `--only lvs` on the named cell.
+
+- **Contacts crowding the ring corners (licon.2).** The contacts along the sides of a tap ring started 0.1 um from those along its top and bottom, in a test cell drawn to check the device shapes. The side contacts now start 0.2 um in.
+- **mcon outside li (ct.4).** The mcon and licon columns of a source or drain step at different pitches, so on a 5 um device the top mcon stood outside the li column. The li column now covers both.
+- **Notch on a tap ring (li.3).** An mcon with its own li pad, placed on a ring, left a 0.08 um notch of li between the pad and the ring side. An mcon that sits on li now draws no pad.
+- **Implant gap between two rings (psdm.1).** The ladder's and the tree's substrate rings sat 0.4 um apart, so their psdm ended 0.15 um apart. One psdm box now covers the gap.
+- **met1 notch beside the ladder heads (met1.2).** The bridge that joins two ladder units at an even tap was 1 um tall, and the tap line in the 0.4 um gap below it came within 0.1 um of the heads of the same net. The bridge now covers the whole height of the heads.
+- **Switches far from a tap (LU.2, Magic only).** The switches of the third and fourth tree levels lay more than 15 um from every substrate tap. A p tap strip now crosses the tree under the third level.
+
+The `ref` cell passed both decks and LVS on its first run. LVS drops the dummy transistors and the dummy resistor strips as shorted devices, and merges the two straight segments of `xr` into one 170 um resistor.
+
+## Temperature under mismatch
+
+`make tempco-mismatch` runs the `tempco` bench with 10 mismatch samples at each corner on the extracted reference core, with the amplifier, pass device and comparator as schematics. It takes about 70 CPU-minutes, so it stays out of CI. The worst outputs from -40 to 85 C, with the code found at 27 C and TREF moved by 0 and 9 mV each way:
+
+| Corner | Lowest output | Highest output | Drift of the nominal search |
+|---|---|---|---|
+| tt | 1.1881 V (sample 6) | 1.2175 V (sample 6) | 29.2 to 41.6 ppm/C |
+| ss_cold | 1.1857 V (sample 9) | 1.2201 V (sample 10) | 25.4 to 76.8 ppm/C |
+| ff_hot | 1.1879 V | 1.2187 V | 35.6 to 52.9 ppm/C |
+
+The limits are 1.164 and 1.236 V. The tt samples come from `make tempco-mismatch` before its configuration named the corners, so it drew samples at tt alone. The other two rows come from `signoff sim benches/tempco_mismatch.toml tempco --samples 10 --corner ss_cold,ff_hot` after the corners were added. Both runs used the circuit and drawing of the commit that drew the core, and the same fixed seeds that `make tempco-mismatch` uses now.
 
 ## Crossings
 
