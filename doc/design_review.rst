@@ -65,7 +65,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR11
      - Six minimum switches in series add tens of kilohms to FB at ss_cold.
      - minor
-     - Graded switch widths give at most 8.2 kohm at ss_cold.
+     - Graded switch widths give 8.2 kohm at ss_cold on the schematic and 10.0 kohm on the extracted ladder, against the plan's 10 kohm. The loop keeps 83 deg of phase margin at ss_cold on the extracted core.
      - ``ladder_tree`` bench, ``loop`` at ss_cold.
    * - DR12
      - The quiescent table summed above 60 uA and left out the adaptive and sense currents.

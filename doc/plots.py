@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "diotra" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SOURCE = "signoff run signoff/diotra.toml, schematic"
+SOURCE = "signoff run signoff/diotra.toml, reference core extracted from its drawing"
 
 
 def table(path):

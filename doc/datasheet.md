@@ -1,6 +1,6 @@
 # DIOTRA datasheet
 
-DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. The measured figures are in the results table of the README, each with the run and corner that produced it. The few figures quoted here come from the same `signoff run signoff/diotra.toml` on the schematic at tt, except the tree resistance, which comes from `make sim` of the `ladder_tree` bench at ss_cold, and the reference current, from an operating point of the whole circuit at tt with each block on its own supply source.
+DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. The measured figures are in the results table of the README, each with the run and corner that produced it. The few figures quoted here come from the same `signoff run signoff/diotra.toml`, at tt, with the reference core extracted from its drawing. The exceptions are the tree resistance, from the `ladder_tree` bench at ss_cold, and the reference level and current, from the `ref_temp` bench at tt, both run with `signoff sim` on the extracted core, and the areas, from the LVS check of `signoff run signoff/refcore.toml`.
 
 ## Pins
 
@@ -24,7 +24,7 @@ DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1
 | Load current | 0.1 to 10 mA |
 | Output capacitance | 200 pF of core decoupling, no other |
 | Temperature | -40 to 85 C |
-| Quiescent current | 47.5 uA at tt, no load (divider 10 uA and bleed 10 uA included) |
+| Quiescent current | 47.9 uA at tt, no load (divider 10 uA and bleed 10 uA included) |
 
 ## Trimming on the tester
 
@@ -38,13 +38,25 @@ Raising the code lowers VOUT by about 0.7% a step. The 32 codes span about plus 
 
 | Block | File | Notes |
 |---|---|---|
-| Reference | `cells/ref.spice` | Beta multiplier and subthreshold stack, 0.78 V at zero drift, scaled to 0.6 V, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. |
+| Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to 0.609 V at tt, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
 | Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA, start-up and fast pull-downs on the pass gate. |
 | Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed. |
-| Ladder | `cells/ladder.spice` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, at most 8.2 kohm at ss_cold. |
+| Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
 | Comparator | `cells/comparator.spice` | StrongARM with an SR latch, 20 pF of MIM on TREF, 2.46 mV offset sigma at tt. |
 | Trim logic | `rtl/trim_sar.sv` | 5-bit binary search on the falling edge of TCLK. |
 
 ## Area
 
-The reference core is not drawn yet, so no area is reported. The MIM capacitors alone (12 pF Miller, 4 pF fast pull-down coupling, 8 pF across the divider and 20 pF on TREF) take about 22,200 um2.
+The reference core is drawn: the reference with its start-up (`ref`) and the trim ladder with its tap tree and inverters (`ladder`). The areas below are those that the LVS check of `signoff run signoff/refcore.toml` reports for each leaf cell.
+
+| Cell | Size | Area |
+|---|---|---|
+| `ref` | 133.6 x 160.9 um | 21,487 um2 |
+| `ladder` | 406.8 x 46.3 um | 18,844 um2 |
+| Reference core, both cells | | 40,331 um2 (0.040 mm2) |
+
+The plot below stacks the two cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
+
+![Layout of the reference core: the ladder with its tap tree below, the reference above](refcore.png)
+
+The amplifier, the pass device and the comparator are not drawn yet. Their MIM capacitors alone (12 pF Miller, 4 pF fast pull-down coupling, 8 pF across the divider and 20 pF on TREF) are estimated at about 22,200 um2.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a failure met while designing DIOTRA, its cause and the fix. Figures come from `signoff sim` runs of the named bench at the named corner on the schematic.
+Each note records a failure met while designing DIOTRA, its cause and the fix. Figures come from `signoff sim` runs of the named bench at the named corner, on the schematic unless the note names the extracted core.
 
 ## Reference
 
@@ -20,6 +20,7 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 
 - **Slow switches at ss_cold.** One-micron switches measured 80 kohm in series at ss_cold against 14 kohm at tt, because their gate drive is near threshold with body effect. The widths are now graded from 3 um at the leaf to 10 um at the root, 8.2 kohm worst case (`ladder_tree`, ss_cold).
 - **FB capacitance above budget.** Switches left on in unselected branches tie the whole tree to the ladder, so FB sees about 0.96 pF rather than one path. Halving the widths would meet 0.6 pF but double the resistance. The widths were kept because the 8 pF across the divider's top leg cancels the FB pole, and the phase margin stays above 83 deg (`loop`).
+- **Tree resistance on the drawn ladder.** The extracted tree measures 10.03 kohm at ss_cold against 8.2 kohm on the schematic and the plan's 10 kohm, and FB carries 1.21 pF against 0.96 pF (`ladder_tree`, ss_cold, with `signoff sim` on the extracted core). Each switch is drawn as two fingers of half its width, and the likely cause is the higher threshold of narrow fingers that the reference pair showed. No run has separated that cause from the others yet. The budget exists for the FB pole, and the loop keeps 83.0 deg of phase margin at ss_cold on the extracted core, so the switches were not widened. Widening the leaf and second levels would bring the tree back under 10 kohm at the cost of more FB capacitance.
 
 ## Comparator and logic
 
