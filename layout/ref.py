@@ -126,6 +126,7 @@ STRIP_GAP = 0.4
 RING_MARGIN = 0.6
 RES_GAP = 0.4
 SPINE_PITCH = 0.8
+CORRIDOR_SPINES = 12
 
 
 def strip_columns(strip, rail):
@@ -304,7 +305,7 @@ def draw(layout):
     mos_nets = {net for entry in MOS.values() for net in entry[4:]}
     channels, res_right, _ = draw_resistors(canvas, 0, 0, mos_nets | set(PORTS))
     corridor = res_right + 1.5
-    block_x = corridor + 12 * SPINE_PITCH + 1.0
+    block_x = corridor + CORRIDOR_SPINES * SPINE_PITCH + 1.0
     skip = diffusion_nets()
     y = 0.0
     for _, kind, rows in BLOCKS:
@@ -318,6 +319,8 @@ def draw(layout):
         holders = [channel for channel in channels if channel.reach.get(net)]
         if len(holders) < 2:
             continue
+        if len(spines) == CORRIDOR_SPINES:
+            raise ValueError(f"the corridor holds {CORRIDOR_SPINES} spines, and {net} needs one more")
         x = snap(corridor + (len(spines) + 0.5) * SPINE_PITCH)
         for channel in holders:
             channel.touch(net, x)
