@@ -17,7 +17,6 @@ xdut vin 0 vout tref tclk dec hi lo lo lo lo hi diotra_analog
 
 .control
 run
-meas tran overshoot_v max v(vout) from=40u to=60u
 wrdata vout.txt v(vout)
 .endc
 .end

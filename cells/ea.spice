@@ -58,11 +58,13 @@ xmsut sut ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fb side, trips 50 mV below vref
 xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a ninth at balance
 xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 0.2 uA threshold trips about 50 mV below vref, same L as its reference so the ratio holds cold
-xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low
+xmsc sud vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ holds the detector off once VOUT is above an nfet threshold, so a load dip never fires it
+xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low at start-up
 
 * fast pull-down
 xmfp out nfix fps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common gate, conducts the coupled current of a falling VOUT
-xmfs fps nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.12 uA keeps the common gate device on
+xmfs fps nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.76 uA at tt, so the common gate device answers a falling VOUT within the first 100 ns
+xmfx nf1 nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sink on the folded node, so the mirror rather than an input offset supplies the bias of xmfp
 xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ two units of 2 pF coupling from VOUT
 xcf2 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -54,15 +54,47 @@ A faster tail for the detector (2 uA) and a stronger pull-down device each made 
 
 ## Overshoot on the rising load step
 
-The start-up pull-down `xmsu` of the amplifier also fires on a fast dip of the output. At tt the output reaches its lowest point about 105 ns into the 0.1 to 10 mA step, and the pull-down has by then driven the pass gate so far that the output rises to 139 mV above its level before the step about 180 ns in. `load_step` prints this as overshoot_mv (the peak within 2 us of the start of the rising step, above the level in the microsecond before it) and the peak after the load is released as release_mv (above the mean of the last microsecond of the run). The circuit is not changed yet, so these are the figures of the design as it stands:
+The start-up pull-down `xmsu` is driven by a detector (`xmsa`, `xmsb`) that trips when FB is about 50 mV below VREF. The 8 pF across the divider's top leg passes a fast drop of VOUT to FB nearly whole, so the dip of every 0.1 to 10 mA step tripped it. The detector runs on 0.5 uA and turned `xmsu` on only after the lowest point of the output. At tt on the extracted core the output bottomed 107 ns into the step, `xmsu` then sank up to 79 uA from the pass gate (141 ns), the pass current reached 2.8 mA against a 1.5 mA load, and the output peaked 131 mV above its level before the step at 183 ns (probes added to a copy of the deck of run `scratch-ls-0`). An earlier run on the schematic with the gate of `xmsu` tied to VSS gave overshoot_mv 0 at tt, while undershoot_mv moved only from 122.8 to 125.3 mV, so the pull-down did almost nothing for the undershoot.
 
-| Corner | undershoot_mv | overshoot_mv | release_mv |
-|---|---|---|---|
-| tt | 122.8 | 139.0 | 126.2 |
-| ss_cold | 98.5 | 122.5 | 110.6 |
-| ff_hot | 138.5 | 19.4 | 132.9 |
+`load_step` prints three figures. undershoot_mv is the lowest point within 20 us of the start of the rising step, below the level in the microsecond before it. overshoot_mv is the peak within 2 us of the start of the rising step, above the same level. release_mv is the peak after the load is released, above the mean of the last microsecond of the run. A rising step must overshoot by at most half its undershoot, and the undershoot must stay within 150 mV at every corner.
 
-Each row is one `signoff sim signoff/diotra.toml load_step --samples 0 --schematic` at that corner. In a copy with the gate of `xmsu` tied to VSS, overshoot_mv fell to 0 at tt, while undershoot_mv moved only from 122.8 to 125.3 mV and release_mv stayed at 126.2 mV.
+### Attempts
+
+Each figure comes from `signoff sim signoff/diotra.toml load_step --corner CORNER --samples 0 -j 1 --out build/signoff/RUN` on the extracted core, with the run named in the last column.
+
+| Attempt | Change | Corner | undershoot_mv | overshoot_mv | release_mv | Run |
+|---|---|---|---|---|---|---|
+| Start | Design as it stood | tt | 123.8 | 130.8 | 127.6 | `scratch-ls-0` |
+| | | ss_cold | 99.2 | 118.5 | 111.9 | `scratch-ls-0s` |
+| | | ff_hot | 139.8 | 14.2 | 134.7 | `scratch-ls-0f` |
+| 1 | `xmsc` holds the detector output `sud` low while VOUT is above an nfet threshold | tt | 126.4 | 0 | 127.6 | `scratch-ls-1` |
+| | | ff_hot | 142.4 | 0 | 134.7 | `scratch-ls-1f` |
+| 2 | In place of attempt 1, a proportional detector, with a diode `xmsd` on `sud` and `xmsu` forty times its width | tt | 126.5 | 0 | 127.7 | `scratch-ls-2` |
+| | | ff_hot | 142.4 | 0 | 134.8 | `scratch-ls-2f` |
+| 3 | Attempt 1, with the bias of the fast pull-down raised from 0.15 to 0.76 uA at tt (`xmfs` 4/8 um) and an equal sink `xmfx` on the folded node `nf1` | tt | 119.0 | 0 | 125.4 | `scratch-ls-3` |
+| | | ff_hot | 133.9 | 0 | 132.5 | `scratch-ls-3f` |
+
+Attempt 1 removed the overshoot but took 2.6 mV of the margin at ff_hot, leaving 7.6 mV. Attempt 2 gave the same figures as attempt 1, because a detector on 0.5 uA cannot move the gate before the lowest point of the output, however its output is shaped.
+
+### Fix kept
+
+Attempt 3 is kept. `xmsc` lets the start-up pull-down act only while VOUT is below about one nfet threshold, which a load step never reaches (the output stays above 1.08 V at ff_hot). At power-up the pull-down still works as before until VOUT passes that threshold. With the 10 mA load of `startup` the pass device then carries milliamperes, so the adaptive bias is already at its clamp when the amplifier takes over.
+
+The fast pull-down `xmfp` is a common-gate device, and `xcf1` and `xcf2` pull its source down with VOUT, so its current grows exponentially from its bias. A larger bias lets it carry more of the first 100 ns. `xmfx` sinks the same current on the other side of the folded cascode, so the pfet mirror returns that bias to the output node and the amplifier needs no input offset to carry it. The fast path also acts as a little more Miller capacitance, which lowers the unity-gain frequency and raises the phase margin.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| undershoot_mv | 119.0 | 95.2 | 133.9 | `scratch-ls-final-load_step` |
+| overshoot_mv | 0 | 0 | 0 | `scratch-ls-final-load_step` |
+| release_mv | 125.4 | 109.9 | 132.5 | `scratch-ls-final-load_step` |
+| startup settle_us (was 11.1, 12.6, 10.0) | 11.4 | 13.3 | 9.4 | `scratch-ls-final-startup` |
+| Phase margin at 0.1 and 10 mA (deg) | 90.7, 96.5 | 90.8, 96.7 | 88.1, 96.0 | `scratch-ls-final-loop` |
+| Unity-gain frequency at 0.1 and 10 mA (MHz, was 0.50 and 1.28 at tt) | 0.40, 1.14 | 0.48, 1.01 | 0.41, 1.28 | `scratch-ls-final-loop` |
+| ref_start fast_us, slow_us | 2.3, 0 | 3.6, 0 | 1.5, 0 | `scratch-ls-final-ref_start` |
+| iq_ua (was 47.9) | 49.0 | | | `scratch-ls-final-iq` |
+| psrr_db at 10 mA (was 37.2) | 37.2 | | | `scratch-ls-final-psrr` |
+
+These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out build/signoff/RUN` runs on the extracted core, with `--corner tt` for `iq` and `psrr`. The earlier figures in parentheses are from the design as it stood, in runs `scratch-ls-0su-t`, `scratch-ls-0su-s` and `scratch-ls-0su-f` of `startup` (`-j 1`) and in runs `base-loop`, `base-iq` and `base-psrr` (`-j 1`) of a copy at the previous commit. To see the fix fail, remove `xmsc` from a copy of the kept circuit. overshoot_mv then rises from 0 to 109.0 mV at tt (undershoot_mv 117.4, release_mv 125.4, run `scratch-ls-fail` in that copy).
 
 ## Layout
 
