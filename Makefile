@@ -20,7 +20,7 @@ BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic
 # These probe device currents, which only the schematic names
 SCHEMATIC_BENCHES := ref_cell_start
 
-.PHONY: all logic sim trim crossings tempco-mismatch test test-measure test-logic signoff layout layout-plot extract yield clean
+.PHONY: all logic flow sim trim crossings tempco-mismatch test test-measure test-logic signoff layout layout-plot extract yield clean
 
 all: logic layout
 
@@ -30,6 +30,10 @@ logic: build/logic/trim_sar
 build/logic/trim_sar: rtl/trim_sar.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# trim logic through the OpenROAD flow, one core
+flow:
+	bash flow/run.sh
 
 # drawn reference core, leaf cells and the top for the plot
 # Redrawn on every call, because a planted fault patches the script in a copied tree.

@@ -30,8 +30,12 @@ cwdec dec 0 10f $ estimated wire load
 * Tester clock, reset and TRIM
 vclk clksrc 0 pulse(0 {vdd} 2u 2n 2n 1.998u 4u)
 rclk clksrc clk 50 $ tester's clock source impedance
-vrst rst 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 3u 0 3.002u {vdd})
-vtrim trim 0 pwl(0 0 7u 0 7.002u {vdd} 11u {vdd} 11.002u 0)
+vrst rst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 3u 0 3.002u {vdd})
+rrst rst_src rst 1k $ tester's source impedance
+* TRIM must be low on the falling edge at 12 us, the first after the reset synchroniser
+* releases the logic.
+vtrim trim_src 0 pwl(0 0 15u 0 15.002u {vdd} 19u {vdd} 19.002u 0)
+rtrim trim_src trim 1k $ tester's source impedance
 
 xdut vin 0 inp inn clk dec comparator
 
@@ -55,7 +59,7 @@ aout [c4 c3 c2 c1 c0 half_d done_d] [code4 code3 code2 code1 code0 half done] lo
 
 .control
 * Run once, since the Icarus engine cannot be restarted within one ngspice process
-tran 10n 36u
+tran 10n 48u
 
 * Read the outputs at the end of the search
 let last = length(time) - 1

@@ -15,26 +15,28 @@ vclk tclk_src 0 pulse(0 {vdd} 2u 10n 10n 1.99u 4u)
 rclk tclk_src tclk 100
 vrst rst_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0 3u 0 3.01u {vdd})
 rrst rst_src rst_n 1k
-* TRIM stays high past DONE, so a restart would show in the final code
-vtrim trim_src 0 pwl(0 0 7u 0 7.01u {vdd})
+* TRIM stays high past DONE, so a restart would show in the final code.
+* It must still be low on the falling edge at 12 us, the first after the reset synchroniser
+* releases the logic (8 us), or the logic takes it for a TRIM held high through reset.
+vtrim trim_src 0 pwl(0 0 15u 0 15.01u {vdd})
 rtrim trim_src trim 1k
 
 xdut vin 0 vout tref tclk rst_n trim code4 code3 code2 code1 code0 done diotra
 
 .csparam vdd_cs={vdd}
 .save v(vout) v(tref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 10n 40u
+.tran 10n 52u
 
 .control
 run
 meas tran vout_untrimmed avg v(vout) from=6u to=7.9u
-meas tran vout avg v(vout) from=36u to=40u
-meas tran done_v find v(done) at=39.9u
-meas tran b4 find v(code4) at=39.9u
-meas tran b3 find v(code3) at=39.9u
-meas tran b2 find v(code2) at=39.9u
-meas tran b1 find v(code1) at=39.9u
-meas tran b0 find v(code0) at=39.9u
+meas tran vout avg v(vout) from=48u to=52u
+meas tran done_v find v(done) at=51.9u
+meas tran b4 find v(code4) at=51.9u
+meas tran b3 find v(code3) at=51.9u
+meas tran b2 find v(code2) at=51.9u
+meas tran b1 find v(code1) at=51.9u
+meas tran b0 find v(code0) at=51.9u
 let half_vdd = 0.5 * vdd_cs
 let code = 16*(b4 gt half_vdd) + 8*(b3 gt half_vdd) + 4*(b2 gt half_vdd) + 2*(b1 gt half_vdd) + (b0 gt half_vdd)
 let done = done_v gt half_vdd
