@@ -29,6 +29,8 @@ xdut vin 0 vout tref tclk rst_n trim code4 code3 code2 code1 code0 done diotra
 
 .control
 run
+* Write the search for the datasheet plot, ahead of the measures that reuse node names
+wrdata trim.txt v(vout) v(tref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 meas tran vout_untrimmed avg v(vout) from=6u to=7.9u
 meas tran vout avg v(vout) from=48u to=52u
 meas tran done_v find v(done) at=51.9u

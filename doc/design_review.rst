@@ -100,8 +100,13 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - R3.2
      - The amplifier's start-up pull-down fires on the dip of a fast load step and drives the output 139 mV above its starting level at tt.
      - moderate
-     - Not repaired yet. ``load_step`` prints ``overshoot_mv`` and ``release_mv`` so that the repair can be judged, and the design notes record the present figures.
-     - ``load_step`` bench at every corner, and ``tests/test_measure.py`` for the two measurements.
+     - ``xmsc`` holds the start-up detector's output low while VOUT is above an nfet threshold, so the pull-down acts only far below regulation. The fast pull-down's bias is raised to 0.76 uA at tt, and ``xmfx`` returns it through the folded cascode. ``overshoot_mv`` is 0 at every corner, with ``undershoot_mv`` 119.0, 95.2 and 133.9 mV (``signoff sim`` runs recorded in the design notes).
+     - ``load_step`` bench at every corner, ``tests/test_measure.py`` for the two measurements, and the run without ``xmsc`` in the design notes (``overshoot_mv`` 109.0 mV at tt).
+   * - R3.6
+     - TRIM reached two sets of registers by paths of different length, so a TRIM edge inside the setup window at the slow corner could set the edge detector while the search registers missed it, and no search started. The timing constraints budgeted only DEC and the code pins.
+     - moderate
+     - TRIM is registered once on the falling edge before the edge detector, and RST_N is released through a two-stage synchroniser on TCLK while its assertion stays asynchronous. ``flow/constraint.sdc`` budgets DEC, TRIM and RST_N against TCLK and the code, HALF and DONE pins on the output side.
+     - ``tests/trim_sar_tb.sv`` (TRIM edges at 28 phases of TCLK, resets at each of the seven falling edges of a search), the ``flow`` rows ``flow_setup_slack`` and ``flow_hold_slack``, and the fault ``logic_half``.
    * - R3.7
      - ``xmpcv`` at 6/2 is no whole number of 4/2 units, so LVS would fail.
      - minor

@@ -29,6 +29,9 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 - **Two logic steps per clock.** With separate low and high thresholds, the clock bridge passed through the unknown state, and Verilog counted 1 to X and X to 0 as two falling edges. The clock bridge now has one threshold.
 - **Reset never reached the logic.** With RST_N low from time zero the bridge produced no falling edge, so the registers stayed unknown and the first search went wrong. The trim bench now asserts RST_N after power-up, as a tester does.
 - **A search from TRIM already high.** After reset the sampled TRIM was 0, so a TRIM held high through reset started a search. The sampled value now resets to 1.
+- **TRIM lost after the reset synchroniser.** Once the release of RST_N passed through two stages, the trim deck's TRIM edge at 7 us fell before the first falling edge on which the logic samples it. The logic took it for a TRIM held high through reset and never searched. TRIM now rises at 15 us in `trim` and `comparator_sar`, and the datasheet asks for TRIM low until the third falling edge after RST_N rises.
+- **Testbench hang.** A release delay computed as the case's delay less 1 ns went negative for a 1 ps case, and Icarus waited forever. The check now runs before the release, and a watchdog ends the testbench after 20 ms with its result lines and a non-zero exit.
+- **Set-type registers behind clock inverters.** Yosys maps the four registers that reset high to rising-edge `dfstp` cells behind clock inverters, which gives four CTS-0041 warnings. The port budgets therefore take a `dfrtn` clock pin as their reference.
 - **Balanced latch at the operating point.** With the clock stopped, the operating point put the comparator's NAND latch at its balanced state, drawing 45 uA and doubling the quiescent current (92 uA in `iq`, tt). One pull-up of the latch is now wider, so the operating point lands on a stable state (47.5 uA in `iq`, tt).
 
 ## Amplifier and pass device
@@ -123,12 +126,12 @@ The limits are 1.164 and 1.236 V. The tt samples come from `make tempco-mismatch
 
 ## Crossings
 
-`make crossings` runs the shortest benches at four corners beyond the three of the sign-off: ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, and each process with its passives at the other extreme (ss, -40 C, 1.62 V with resistors and capacitors low, ff, 85 C, 1.98 V with them high). Every block works at each of them. Every row held, with two thin margins:
+`make crossings` runs the shortest benches at four corners beyond the three of the sign-off: ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, and each process with its passives at the other extreme (ss, -40 C, 1.62 V with resistors and capacitors low, ff, 85 C, 1.98 V with them high). The figures below come from one `make crossings JOBS=2` on the extracted core, made after the load-step repair and the hardened logic. Every block works at each crossing, and the trimmed output lies between 1.1979 and 1.2011 V. Every row held, with three thin margins:
 
 | Crossing | Figure | Limit |
 |---|---|---|
-| ff, 85 C, 1.98 V, passives high | undershoot 148.6 mV | 150 mV |
-| ff, 85 C, 1.98 V, passives high | supply rejection 35.9 dB | 34 dB |
-| ss, -40 C, 1.62 V, passives low | quiescent current 60.9 uA | 60 uA at tt only |
+| ff, 85 C, 1.98 V, passives high | undershoot 145.2 mV | 150 mV |
+| ff, 85 C, 1.98 V, passives high | supply rejection 35.4 dB | 34 dB |
+| ss, -40 C, 1.62 V, passives low | quiescent current 62.5 uA | 60 uA at tt only |
 
-The quiescent current is bounded at the typical corner only. The low resistors raise the divider and bleed currents from 20 to about 25 uA, which accounts for most of the rise.
+The quiescent current is bounded at the typical corner only, so signoff reports it as missed at that crossing and `make crossings` exits with an error. The low resistors raise the divider and bleed currents from 20 to about 25 uA, which accounts for most of the rise, and the stronger bias of the fast pull-down adds about 1.5 uA. An earlier run on the schematic, before the load-step repair, gave 148.6 mV, 35.9 dB and 60.9 uA for the same three figures.
