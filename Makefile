@@ -20,7 +20,7 @@ BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic
 # These probe device currents, which only the schematic names
 SCHEMATIC_BENCHES := ref_cell_start
 
-.PHONY: all logic flow sim trim crossings tempco-mismatch test test-measure test-logic signoff layout layout-plot extract yield clean
+.PHONY: all logic flow sim trim crossings tempco-mismatch test test-measure test-logic fault-ea-pair-size signoff layout layout-plot extract yield clean
 
 all: logic layout
 
@@ -65,7 +65,7 @@ crossings: logic layout
 tempco-mismatch: logic layout
 	signoff sim benches/tempco_mismatch.toml tempco --samples 10 -j $(JOBS)
 
-test: test-measure signoff
+test: test-measure fault-ea-pair-size signoff
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
@@ -73,13 +73,20 @@ test-measure:
 test-logic:
 	bash tests/run_trim_sar_tb.sh
 
+# planted amplifier pair fault, which no signoff fault entry can aim at the spread goal
+fault-ea-pair-size:
+	bash tests/run_ea_pair_size.sh
+
 signoff: logic layout
 	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
-yield:
-	@echo "make $@: the model is not built yet (see signoff/pending)" >&2
-	@exit 1
+# model trim-yield record at every corner, outside CI
+YIELD_RUN := build/signoff/yield-model
+YIELD_MODEL := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0
+yield: logic layout
+	$(YIELD_MODEL) -j 3 --out $(YIELD_RUN)
+	$(PYTHON) model/yield_record.py $(foreach corner,tt ss_cold ff_hot,$(YIELD_RUN)/spec/model/$(corner)/model_parameters.json) --made-by "make yield" --model-run "$(YIELD_MODEL)"
 
 clean:
 	rm -rf build

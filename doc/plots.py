@@ -68,3 +68,22 @@ magnitude.legend()
 phase.set_ylabel("phase (deg)")
 phase.set_xlabel("frequency (Hz)")
 save(figure, "loop.png")
+
+# Plot the trim search at tt
+columns = table(RUN / "trim" / "tt" / "trim.txt")
+time, vout, tref, done = columns[0] * 1e6, columns[1], columns[3], columns[5]
+supply = done.max() if done.max() > 1 else 1.8
+code = sum((columns[7 + 2 * bit] > supply / 2) * (16 >> bit) for bit in range(5))
+figure, (output, trial) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+output.plot(time, vout, label="VOUT")
+output.plot(time, tref, label="TREF", linewidth=0.8)
+output.set_ylim(1.15, 1.26)
+output.set_ylabel("voltage (V)")
+output.set_title("Trim search at tt, 1 mA")
+output.legend()
+trial.step(time, code, where="post", label="CODE")
+trial.step(time, (done > supply / 2) * 31, where="post", label="DONE (high)", linewidth=0.8)
+trial.set_ylabel("code")
+trial.set_xlabel("time (us)")
+trial.legend(loc="lower right")
+save(figure, "trim.png")
