@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in the R3 rows come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,21 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - moderate
      - ``xmsc`` holds the start-up detector's output low while VOUT is above an nfet threshold, so the pull-down acts only far below regulation. The fast pull-down's bias is raised to 0.76 uA at tt, and ``xmfx`` returns it through the folded cascode. ``overshoot_mv`` is 0 at every corner, with ``undershoot_mv`` 119.0, 95.2 and 133.9 mV (``signoff sim`` runs recorded in the design notes).
      - ``load_step`` bench at every corner, ``tests/test_measure.py`` for the two measurements, and the run without ``xmsc`` in the design notes (``overshoot_mv`` 109.0 mV at tt).
+   * - R3.3
+     - A model that ran its own search could pick another code than the transistors, because one code step (0.63 to 0.79% of the output) is larger than the 0.5% allowed, and fail ``model_agreement`` while accurate.
+     - serious
+     - The ``model`` bench runs the transistor search at 27 C and the temperature sweep with the code found, and evaluates the model's curve at that same code. The modelled search is judged on its own by ``code_match``.
+     - ``model`` bench at every corner. In a scratch copy that evaluated the curve at the reset code instead of the code found, ``tempco_error_pct`` rose above the 0.5% limit at tt (design notes).
+   * - R3.4
+     - The comparator width fault moved no model figure that CI judges, and signoff's goals bound only row figures.
+     - moderate
+     - The model-moving fault is ``ea_pair_size``, the amplifier's input pair at the minimum size of the low-Vt pfet. A ``[[goal]]`` holds ``spec.untrimmed_spread`` at the stretch row's 5%. signoff refuses a fault aimed at ``goals``, so the fault stands open in ``signoff/pending`` with a reason that starts with ``tool:``, and ``tests/run_ea_pair_size.sh`` plants it in a copy and holds the model's figure to the goal (14.3% against 5%, against 3.5% without the fault).
+     - ``make fault-ea-pair-size``, run by ``make test``.
+   * - R3.5
+     - Thirty comparator samples of the full offset bench take about 600 s a corner, twice the model's budget.
+     - moderate
+     - The ``model`` bench runs an offset-only deck, a trip-point search without the delay and glitch transients, and simulates the reference, the amplifier and the divider together in 30 seeded runs of the loop. A corner takes under 3 minutes on one core.
+     - CI wall time in the README.
    * - R3.6
      - TRIM reached two sets of registers by paths of different length, so a TRIM edge inside the setup window at the slow corner could set the edge detector while the search registers missed it, and no search started. The timing constraints budgeted only DEC and the code pins.
      - moderate

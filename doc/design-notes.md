@@ -99,6 +99,12 @@ The fast pull-down `xmfp` is a common-gate device, and `xcf1` and `xcf2` pull it
 
 These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out build/signoff/RUN` runs on the extracted core, with `--corner tt` for `iq` and `psrr`. The earlier figures in parentheses are from the design as it stood, in runs `scratch-ls-0su-t`, `scratch-ls-0su-s` and `scratch-ls-0su-f` of `startup` (`-j 1`) and in runs `base-loop`, `base-iq` and `base-psrr` (`-j 1`) of a copy at the previous commit. To see the fix fail, remove `xmsc` from a copy of the kept circuit. overshoot_mv then rises from 0 to 109.0 mV at tt (undershoot_mv 117.4, release_mv 125.4, run `scratch-ls-fail` in that copy).
 
+## Model
+
+- **Amplifier offset above its budget.** The plan gave the amplifier 1.5% of the untrimmed spread, with about 1 mV of offset from the 20/1 um pair. The 30 loop samples of the `model` bench give an amplifier offset sigma of 4.2 mV at every corner, because the folding sinks and the pfet mirror add their own mismatch to the pair's. Three sigma of that is 2.1% of the 0.6 V reference. The untrimmed spread still meets its 5% at 3.5% (3.52, 3.54 and 3.50% at tt, ss_cold and ff_hot), and the search has room for it, so the amplifier was not changed. These figures come from `make yield`, whose model runs are named in the trim yield record.
+- **Agreement check made to fail.** In a scratch copy whose `model` bench evaluated the model's curve at the reset code instead of the transistors' code, `tempco_error_pct` rose from 0.0005% to 1.41% at tt and the row failed (`signoff sim signoff/diotra.toml model --corner tt --samples 0` in that copy). This is the failure that the plan's review found in a model that ran its own search.
+- **Planted amplifier pair fault.** With `tests/faults/ea_pair_size.patch` applied, the amplifier's offset sigma grows and `untrimmed_3sigma_pct` rises from 3.52 to 14.31% at tt (`make fault-ea-pair-size`). signoff refuses a fault aimed at a `[[goal]]`, so that target stands in for the fault's entry and the entry stays open in `signoff/pending`.
+
 ## Layout
 
 The reference core is drawn by `layout/refcore.py` from the shapes in `layout/devices.py`. Each failure below is from `signoff run` with `--only drc` or `--only lvs` on the named cell.
