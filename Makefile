@@ -71,7 +71,7 @@ test-measure:
 	$(PYTHON) -m pytest -q tests
 
 test-logic:
-	bash tests/run_trim_sar_tb.sh
+	bash tests/run_trim_sar_tb.sh --require-pass
 
 # planted amplifier pair fault, which no signoff fault entry can aim at the spread goal
 fault-ea-pair-size:
