@@ -105,7 +105,7 @@ These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out
 - **Amplifier offset above its budget.** The plan gave the amplifier 1.5% of the untrimmed spread, with about 1 mV of offset from the 20/1 um pair. The 30 loop samples of the `model` bench give an amplifier offset sigma of 4.2 mV at every corner, because the folding sinks and the pfet mirror add their own mismatch to the pair's. Three sigma of that is 2.1% of the 0.6 V reference. The untrimmed spread still meets its 5% at 3.5% (3.52, 3.54 and 3.50% at tt, ss_cold and ff_hot), and the search has room for it, so the amplifier was not changed. These figures come from `make yield`, whose model runs are named in the trim yield record.
 - **Modelled search one code off at ss_cold.** The first model decided at the DC output of each trial and found code 20 against the transistors' 19. In the transistor search the output is still 3.5 to 3.8% of the previous step away from its DC value when the comparator decides 2 us after the code moves, about 1 mV at ss_cold, and that trial's margin was 0.15 mV. The model now takes the unsettled share from its own deck of the loop stepped between codes and read 2 us after each step, and `code_match` is 1 at every corner. Nothing in the model is fitted to the transistor curve that it is judged against.
 - **Mismatch samples in one deck.** Thirty instances of a block in one deck draw independent mismatch, but ngspice parsed 30 closed loops for 438 s against about 2 s for each loop alone. The bench starts ngspice once for each fixed seed (101 to 130 for the loop, 201 to 230 for the comparator).
-- **Gmin stepping in the loop's temperature sweep.** A DC sweep of the loop in 5 C steps fell back to gmin stepping at every point. The sweep steps 12.5 C, and the fourth-order fit stays within its residual check.
+- **Gmin stepping in the loop's temperature sweep.** A DC sweep of the loop in 5 C steps fell back to gmin stepping at every point. The sweep now steps 12.5 C, and the parameter record keeps the largest residual of the fourth-order fit.
 - **Agreement check made to fail.** In a scratch copy whose `model` bench evaluated the model's curve at the reset code instead of the transistors' code, `tempco_error_pct` rose from 0.0005% to 1.41% at tt and the row failed (`signoff sim signoff/diotra.toml model --corner tt --samples 0` in that copy). This is the failure that the plan's review found in a model that ran its own search.
 - **Planted amplifier pair fault.** With `tests/faults/ea_pair_size.patch` applied, the amplifier's offset sigma grows and `untrimmed_3sigma_pct` rises from 3.52 to 14.31% at tt (`make fault-ea-pair-size`). signoff refuses a fault aimed at a `[[goal]]`, so that target stands in for the fault's entry and the entry stays open in `signoff/pending`.
 
