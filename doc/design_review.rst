@@ -75,7 +75,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - DR13
      - The CI time left out the planted fault that reruns the model.
      - minor
-     - The model and its fault are not built yet, so they add no time now.
+     - The model runs in under 3 minutes a corner on one core, and its fault's stand-in reruns it once at tt. The whole ``.ci/run`` on a clean clone took 9.9 minutes on 8 cores.
      - CI wall time in the README.
    * - R2.1
      - The temperature budget left out comparator offset. A part trimmed 1.18% high at 27 C that then drifts 2.2% ends above 1.236 V, while a tempco bench with nominal devices passes.

@@ -25,35 +25,40 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the commit just before the one that added this table, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. The commit that added the table changed only documents and plots. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
+Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. The commit that added this table changed only documents and plots. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.1956 V | 1.2033 V | 1.2019 V | extracted core | met |
-| Same, 10 mismatch samples at 27 C at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1939 to 1.2068 V over all 30 samples | | | extracted core | met |
-| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1953 V | 1.1899 V | 1.1871 V | extracted core | met |
-| Highest output, same | at most 1.236 V | 1.2163 V | 1.2118 V | 1.2182 V | extracted core | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 123.8 mV | 99.2 mV | 139.8 mV | extracted core | met |
-| Overshoot during the rising step, and after the release | | 130.8, 127.6 mV | 118.5, 111.9 mV | 14.2, 134.7 mV | extracted core | |
-| Phase margin at 0.1 and 10 mA | at least 45 deg | 84.8, 89.5 deg | 83.0, 90.5 deg | 84.6, 89.1 deg | extracted core | met |
-| Unity-gain frequency at 0.1 and 10 mA | | 0.50, 1.28 MHz | 0.57, 1.13 MHz | 0.50, 1.47 MHz | extracted core | |
-| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.2 dB | 36.2 dB | 38.6 dB | extracted core | met |
+| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2006 V | 1.1990 V | extracted core | met |
+| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1946 to 1.2038 V over all 30 samples | | | extracted core | met |
+| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V | extracted core | met |
+| Highest output, same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V | extracted core | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 119.0 mV | 95.2 mV | 133.9 mV | extracted core | met |
+| Overshoot during the rising step, and after the release | | 0, 125.4 mV | 0, 109.9 mV | 0, 132.5 mV | extracted core | |
+| Phase margin at 0.1 and 10 mA | at least 45 deg | 90.7, 96.5 deg | 90.8, 96.7 deg | 88.1, 96.0 deg | extracted core | met |
+| Unity-gain frequency at 0.1 and 10 mA | | 0.40, 1.14 MHz | 0.48, 1.01 MHz | 0.41, 1.28 MHz | extracted core | |
+| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.2 dB | 36.1 dB | 38.6 dB | extracted core | met |
 | Reference rejection at 10 kHz | | 55.1 dB | 55.2 dB | 56.1 dB | extracted core | |
-| Quiescent current, no load, clock stopped | at most 60 uA | 47.9 uA | | | extracted core | met |
-| Start-up with 10 mA, output within 2% | at most 20 us | 11.1 us | 12.6 us | 10.0 us | extracted core | met |
-| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.7 us | 3.8 us | 1.6 us | extracted core | met |
+| Quiescent current, no load, clock stopped | at most 60 uA | 49.0 uA | | | extracted core | met |
+| Start-up with 10 mA, output within 2% | at most 20 us | 11.4 us | 13.3 us | 9.4 us | extracted core | met |
+| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.3 us | 3.6 us | 1.5 us | extracted core | met |
 | Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | extracted core | met (settled before the ramp ends) |
 | Drawn reference alone within 1% after a 10 us ramp ends | at most 10 us | 0.28 us | 2.06 us | 0.18 us | extracted `ref` | met |
 | DRC (KLayout and Magic) and LVS of `ref` and `ladder` | no error, match | | | | layout | met |
+| Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0005% | 0.0005% | 0.0007% | model, and extracted core | met |
+| Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and extracted core | |
+| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.52% | | | model | met |
 | Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.4 ppm/C | | | extracted core | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | schematic comparator | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
+| Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 497.8 ns, 0.17 ns | | | routed sky130hd layout | met |
+| Routed logic, routing, DRC and antenna violations | 0 | 0 | | | routed sky130hd layout | met |
 
-The untrimmed output at code 10000 is 1.221 V at tt, 1.238 V at ss_cold and 1.218 V at ff_hot, so the plus and minus 11% of the ladder leaves most of its range in hand. Releasing the 10 mA load overshoots to 1.350 V at tt, which no row bounds. Both planted faults of the drawn core were caught: `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the start-up row with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner. The Python model, the logic's OpenROAD flow and their two planted faults are not built yet. Every open item stands in `signoff/pending` with its reason, and `doc/design-notes.md` records the design failures met.
+The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The four planted faults are `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike), which fails the drawn core's start-up with 1020 us at every corner, `ladder_tap` (one leaf switch drawn to the neighbouring tap), which fails LVS, `logic_half` (HALF left low after DONE), which fails the logic testbench with 175 failures, and `ea_pair_size` (the amplifier's input pair at the minimum size), which raises the model's untrimmed spread from 3.52 to 14.31%. signoff caught the first three. It refuses a fault aimed at a `[[goal]]`, so `ea_pair_size` stands open in `signoff/pending` with a reason that starts with `tool:`, and `make fault-ea-pair-size`, which `make test` runs, catches it instead. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen and KLayout, Python 3 with numpy, scipy and the klayout module (pytest for the tests), and the `signoff` command. `.ci/run` installs the Python packages and checks for the rest.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and its flow scripts under `FLOW_HOME`, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), and the `signoff` command. `.ci/run` installs the Python packages that CI uses and checks for the rest.
 
 Run the whole circuit, with the trim logic searching at 1 mA against a 1.2 V tester reference through 1 kohm:
 
@@ -70,11 +75,17 @@ Draw the reference core and check it:
     make layout
     make extract
 
-`make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds` and the top cell `refcore.gds` that stacks them for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` stops with an error until the model exists.
+`make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds` and the top cell `refcore.gds` that stacks them for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` runs the `model` bench at the three corners and trims 100,000 modelled parts at each, which takes about 10 CPU-minutes. It writes the trim yield record `doc/yield.md` and its histogram `doc/yield.png`.
+
+Harden the trim logic with the stock OpenROAD flow on sky130hd:
+
+    make flow
+
+`make flow` runs `flow/run.sh`, which routes `trim_sar` in `build/flow` on one core and prints the worst setup and hold slack at the slow and fast corners and the count of routing, DRC and antenna violations.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone and fails on SIGNOFF FAIL. The run behind the results table took 6.1 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the model, the logic testbench, the OpenROAD flow, the goal on the untrimmed spread and the two planted faults of the circuit and the logic. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests, the stand-in for the `ea_pair_size` fault and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 9.9 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose only open item is the `ea_pair_size` fault's entry.
 
 ## Files
 
@@ -82,8 +93,10 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 |---|---|
 | `cells/` | One SPICE subcircuit a block (`ref`, `ladder`, `ea`, `pass`, `comparator`) and the top level `diotra.spice` |
 | `rtl/` | `trim_sar.sv`, the binary search |
-| `benches/` | ngspice decks, the temperature command bench and the measurement script |
+| `flow/` | The OpenROAD flow set-up for `trim_sar` on sky130hd and `run.sh`, which runs it |
+| `model/` | The Python output model and the trim yield record |
+| `benches/` | ngspice decks, the temperature and model command benches and the measurement script |
 | `layout/` | `refcore.py`, which draws the reference core, with the leaf cells `ref.py` and `ladder.py` and the device shapes in `devices.py` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `tests/` | Measurement tests, the trim logic testbench and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, design notes, plots that `doc/plots.py` draws from the last sign-off run, and the layout plot that `doc/layout_plot.py` draws from the GDS |
+| `tests/` | Measurement and model tests, the trim logic testbench, the planted faults in `tests/faults/` and the stand-in that plants `ea_pair_size` |
+| `doc/` | Datasheet, design review table, design notes, the trim yield record, plots that `doc/plots.py` draws from the last sign-off run, the layout plot that `doc/layout_plot.py` draws from the GDS, and `area.py`, which estimates the area of the undrawn blocks |

@@ -1,6 +1,8 @@
 # DIOTRA datasheet
 
-DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. The measured figures are in the results table of the README, each with the run and corner that produced it. The few figures quoted here come from the same `signoff run signoff/diotra.toml`, at tt, with the reference core extracted from its drawing. The exceptions are the tree resistance, from the `ladder_tree` bench at ss_cold, and the reference level and current, from the `ref_temp` bench at tt, both run with `signoff sim` on the extracted core, and the areas, from the LVS check of `signoff run signoff/refcore.toml`.
+DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, which leaves the IP on pins.
+
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. In those runs the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core.
 
 ## Pins
 
@@ -11,7 +13,7 @@ DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1
 | VOUT | output | 1.2 V rail, 0.1 to 10 mA |
 | TREF | input | tester's 1.2 V reference, through the tester's own 1 kohm |
 | TCLK | input | trim clock, 250 kHz, stopped low or high in operation |
-| RST_N | input | asynchronous reset of the trim logic, active low |
+| RST_N | input | reset of the trim logic, active low, asserted at once and released through two TCLK stages |
 | TRIM | input | starts a search on its rising edge |
 | CODE[4:0] | output | trim code, for the microcontroller to store |
 | DONE | output | high once a search has finished |
@@ -24,39 +26,94 @@ DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1
 | Load current | 0.1 to 10 mA |
 | Output capacitance | 200 pF of core decoupling, no other |
 | Temperature | -40 to 85 C |
-| Quiescent current | 47.9 uA at tt, no load (divider 10 uA and bleed 10 uA included) |
+| Trim clock | 250 kHz while trimming, stopped otherwise |
+
+## Electrical characteristics
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2006 V | 1.1990 V |
+| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1946 to 1.2038 V over all 30 samples | | |
+| Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V |
+| Highest output, -40 to 85 C | same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V |
+| Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.4 ppm/C | 34.5 ppm/C | 42.2 ppm/C |
+| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 119.0 mV | 95.2 mV | 133.9 mV |
+| Overshoot during the rising step | same | | 0 mV | 0 mV | 0 mV |
+| Overshoot after the release | 10 to 0.1 mA in 1 us | | 125.4 mV | 109.9 mV | 132.5 mV |
+| Phase margin | 0.1 and 10 mA | at least 45 deg | 90.7, 96.5 deg | 90.8, 96.7 deg | 88.1, 96.0 deg |
+| Unity-gain frequency | 0.1 and 10 mA | | 0.40, 1.14 MHz | 0.48, 1.01 MHz | 0.41, 1.28 MHz |
+| Supply rejection | 10 kHz, 10 mA | at least 34 dB | 37.2 dB | 36.1 dB | 38.6 dB |
+| Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 49.0 uA | | |
+| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 11.4 us | 13.3 us | 9.4 us |
+| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.3 us, 0 us | 3.6 us, 0 us | 1.5 us, 0 us |
+| Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.46 mV | | |
+| Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2353 V | 1.2153 V |
+
+Releasing the 10 mA load is the largest excursion of the output, 132.5 mV at ff_hot. No row bounds it. Every row holds at the four crossings of the supply, temperature and passive ranges in `make crossings`, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
+
+![Output over temperature at each corner](tempco.png)
+
+![Load step of 0.1 to 10 mA and back](load_step.png)
+
+![Loop gain at tt](loop.png)
 
 ## Trimming on the tester
 
-Hold RST_N low once VIN is up, then release it. The trim logic resets to code 10000 with the half step applied, which gives the untrimmed output. Run TCLK at 250 kHz, connect the 1.2 V reference to TREF through 1 kohm, and raise TRIM. The logic samples TRIM on each falling edge of TCLK, and a search starts on the first falling edge that finds TRIM high after one that found it low. TRIM is otherwise ignored, so it may stay high after the search.
+Hold RST_N low once VIN is up, then release it. The logic resets to code 10000 with the half step applied, which gives the untrimmed output, and leaves reset on the second falling edge of TCLK after RST_N rises. Run TCLK at 250 kHz, connect the 1.2 V reference to TREF through 1 kohm, and keep TRIM low until the third falling edge of TCLK after RST_N rises. A TRIM that is high before then is taken as held through reset, and no search starts until it has been low.
 
-At each rising edge of TCLK the comparator decides whether VOUT is above TREF, and the logic moves the code at the following falling edge. Each code therefore has 2 us to settle. While searching, the ladder tap is 2 x code, half a step above its final place. The search keeps the largest code whose trial output is still at or above TREF, and when DONE rises the tap moves to 2 x code + 1. The output then lands within half a step (0.35%) of TREF, plus the comparator offset. A search takes six falling edges from the start. Read CODE[4:0] once DONE is high, and stop TCLK to save the comparator's switching current.
+Raise TRIM. The logic registers TRIM once on each falling edge of TCLK, and the search starts on the falling edge after the first one that finds TRIM high. A TRIM edge close to a falling edge therefore starts the search at most one clock later. At each rising edge of TCLK the comparator decides whether VOUT is above TREF, and the logic moves the code at the following falling edge, so each code has 2 us to settle. While searching, the ladder tap is 2 x code, half a step above its final place. The search keeps the largest code whose trial output is still at or above TREF, and when DONE rises the tap moves to 2 x code + 1. The output then lands within half a step of TREF, plus the comparator offset. DONE rises on the sixth falling edge after the one that first registers TRIM high, 24 us later at 250 kHz. Read CODE[4:0] once DONE is high, and stop TCLK to save the comparator's switching current. TRIM is otherwise ignored, so it may stay high after the search.
 
-Raising the code lowers VOUT by about 0.7% a step. The 32 codes span about plus and minus 11% around the untrimmed output.
+Raising the code lowers VOUT by 0.86 to 0.93% a step (the model's `step_pct` at the three corners). The 32 codes span about plus and minus 11% around the untrimmed output.
+
+![Trim search at tt](trim.png)
+
+## Model and trim yield
+
+The Python model in `model/` predicts the output from block simulations at the same corner as VOUT(T, code) = VREF(T) x (1 + e_loop(T)) / ratio(tap(code), T). The `model` bench fits each term to its own block run, takes the mismatch sigmas of the reference, the divider, the amplifier and the comparator from 30 seeded samples of each, and evaluates the curve at the code that the transistor search found.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest gap to the transistors, -40 to 85 C (limit 0.5%) | 0.0005% | 0.0005% | 0.0007% |
+| Code found by the modelled search, against the transistors' | 18, 18 | 19, 19 | 17, 17 |
+| Untrimmed spread, 3 sigma (stretch, 5%) | 3.52% | 3.54% | 3.50% |
+| Reference mismatch, sigma | 0.88% | 0.87% | 0.88% |
+| Amplifier offset, sigma | 4.24 mV | 4.28 mV | 4.21 mV |
+| Comparator offset, mean and sigma (offset-only deck) | -0.23, 2.74 mV | -0.17, 2.45 mV | -0.29, 2.58 mV |
+| Output noise, 10 Hz to 10 MHz | 311 uV rms | 301 uV rms | 322 uV rms |
+
+The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, because ngspice has no periodic noise analysis for the clocked comparator. It is small against the comparator offset, so it moves the code only for parts whose trial sits within about 1 mV of TREF.
+
+`make yield` trims 100,000 modelled parts at each corner with the same search, drawing each block's mismatch and the noise at every decision. Every part lands within 1.5% of 1.2 V at 27 C and within 3% from -40 to 85 C at all three corners. The worst parts reach 1.22% at 27 C and 1.57% over temperature, at ss_cold. The trim yield record names the run that made it.
+
+![Trimmed output error at 27 C over 100,000 modelled parts a corner](yield.png)
 
 ## Blocks
 
 | Block | File | Notes |
 |---|---|---|
-| Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to 0.609 V at tt, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
-| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA, start-up and fast pull-downs on the pass gate. |
+| Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
+| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. |
 | Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
-| Comparator | `cells/comparator.spice` | StrongARM with an SR latch, 20 pF of MIM on TREF, 2.46 mV offset sigma at tt. |
-| Trim logic | `rtl/trim_sar.sv` | 5-bit binary search on the falling edge of TCLK. |
+| Comparator | `cells/comparator.spice` | StrongARM with an SR latch and 20 pF of MIM on TREF. |
+| Trim logic | `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK, one registered copy of TRIM and a two-stage reset synchroniser. Hardened on sky130hd with the stock OpenROAD flow. |
+
+The routed logic has 43 cells, 812 um2 of cell area at 24% utilisation. At the slow and fast corners with a 5% derate its worst setup slack is 497.8 ns and its worst hold slack 0.17 ns, with no routing, DRC or antenna violation (`flow` bench).
 
 ## Area
 
-The reference core is drawn: the reference with its start-up (`ref`) and the trim ladder with its tap tree and inverters (`ladder`). The areas below are those that the LVS check of `signoff run signoff/refcore.toml` reports for each leaf cell.
+The reference core is drawn: the reference with its start-up (`ref`) and the trim ladder with its tap tree and inverters (`ladder`). Their areas are those that the LVS check of `signoff run signoff/refcore.toml` reports. The logic's area is the die of its routed layout. The other blocks are not drawn, and their areas are estimates from `doc/area.py`, which adds each device's footprint from its W, L and finger count, counts every MIM capacitor with its spacing, and doubles the other devices for wells, taps and routing.
 
-| Cell | Size | Area |
+| Block | Source | Area |
 |---|---|---|
-| `ref` | 133.6 x 160.9 um | 21,487 um2 |
-| `ladder` | 406.8 x 46.3 um | 18,844 um2 |
-| Reference core, both cells | | 40,331 um2 (0.040 mm2) |
+| `ref` (133.6 x 160.9 um) | LVS of the drawing | 21,487 um2 |
+| `ladder` (406.8 x 46.3 um) | LVS of the drawing | 18,844 um2 |
+| `trim_sar` (70 x 70 um die) | routed layout | 4,900 um2 |
+| `ea` | estimate | 11,408 um2 |
+| `pass` | estimate | 8,218 um2 |
+| `comparator` | estimate | 11,378 um2 |
+| Total | drawn 45,231 um2, estimated 31,003 um2 | 76,234 um2 (0.076 mm2) |
 
-The plot below stacks the two cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
+The plot below stacks the two drawn cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
 
 ![Layout of the reference core: the ladder with its tap tree below, the reference above](refcore.png)
-
-The amplifier, the pass device and the comparator are not drawn yet. Their MIM capacitors alone (12 pF Miller, 4 pF fast pull-down coupling, 8 pF across the divider and 20 pF on TREF) are estimated at about 22,200 um2.
