@@ -25,7 +25,7 @@ iverilog -g2012 -o "$build/trim_sar_tb" rtl/trim_sar.sv tests/trim_sar_tb.sv
 echo "running trim_sar_tb"
 vvp -n "$build/trim_sar_tb" | tee "$log"
 for name in failures unknown_outputs; do
-    if ! grep -q "^$name = [0-9]*$" "$log"; then
+    if ! grep -q "^$name = [0-9][0-9]*$" "$log"; then
         echo "trim_sar_tb: no $name line" >&2
         exit 1
     fi
