@@ -58,7 +58,7 @@ The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) 
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and its flow scripts under `FLOW_HOME`, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), and the `signoff` command. `.ci/run` installs the Python packages that CI uses and checks for the rest.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its Icarus d_cosim library, Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and its flow scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and the klayout module (pytest for the tests; matplotlib draws the plots and the yield test writes one), and the `signoff` command. `.ci/run` installs the Python packages that CI uses and checks for the rest.
 
 Run the whole circuit, with the trim logic searching at 1 mA against a 1.2 V tester reference through 1 kohm:
 
