@@ -25,7 +25,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. The commit that added this table changed only documents and plots. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
+Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. The commit that added this table changed only documents and plots. A later `.ci/run` on a clean clone of commit 67c7f78, after changes to the logic test's script and to the Python packages that CI installs, gave the same worst figure for every row of its `signoff/diotra.toml` report. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
