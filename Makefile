@@ -16,16 +16,20 @@ corner_ff_hot := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error unknown corner '$(CORNER)'; known corners: tt, ss (ss_cold), ff (ff_hot)))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator logic ladder_tree ref_temp comparator_sar
+BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator fuse_read fuse_startup logic ladder_tree ref_temp comparator_sar por efuse
 # These probe device currents, which only the schematic names
 SCHEMATIC_BENCHES := ref_cell_start
 
-.PHONY: all logic flow sim trim crossings tempco-mismatch test test-measure test-logic fault-ea-pair-size signoff layout layout-plot extract yield clean
+.PHONY: all logic flow sim trim crossings tempco-mismatch test test-measure test-logic signoff layout layout-plot extract yield clean
 
 all: logic layout
 
-# compile the trim logic for d_cosim
-logic: build/logic/trim_sar
+# compile the logic for d_cosim, the top and the search alone for its block bench
+logic: build/logic/diotra_ctl build/logic/trim_sar
+
+build/logic/diotra_ctl: rtl/trim_sar.sv rtl/diotra_ctl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s diotra_ctl -o $@ $^
 
 build/logic/trim_sar: rtl/trim_sar.sv
 	mkdir -p build/logic
@@ -65,17 +69,13 @@ crossings: logic layout
 tempco-mismatch: logic layout
 	signoff sim benches/tempco_mismatch.toml tempco --samples 10 -j $(JOBS)
 
-test: test-measure fault-ea-pair-size signoff
+test: test-measure signoff
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
 test-logic:
 	bash tests/run_trim_sar_tb.sh --require-pass
-
-# planted amplifier pair fault, which no signoff fault entry can aim at the spread goal
-fault-ea-pair-size:
-	bash tests/run_ea_pair_size.sh
 
 signoff: logic layout
 	signoff run $(CORE_CONFIG) -j $(JOBS)

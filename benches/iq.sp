@@ -1,16 +1,13 @@
 DIOTRA quiescent current
 .include $ROOT/cells/diotra.spice
 
-* no load, trim clock stopped low
-vin vin 0 {vdd}
+* supply ramp, so that the fuse read runs and its latches settle as in the field
+vin vin 0 pwl(0 0 10u {vdd})
 cload vout 0 200p $ the core's own decoupling
 vtref tref 0 1.2
-vclk tclk 0 0
-vhi hi 0 {vdd}
-vlo lo 0 0
 
-xdut vin 0 vout tref tclk dec hi lo lo lo lo hi diotra_analog
-
+* no load, trim clock stopped low, unprogrammed part
+xdut vin 0 vout tref 0 vin 0 0 0 code4 code3 code2 code1 code0 done diotra
 
 .save v(vout) i(vin)
 .tran 100n 200u

@@ -135,10 +135,10 @@ def rejection_db(frequency, ratio, at):
 
 
 def read_final(path, low, high):
-    """The final value from a DC solution, which must lie in an absolute window."""
+    """The last value of a table, such as a DC solution, which must lie in an absolute window."""
     _, final = read_table(path, [0, 1], least=1)
     if not low <= final[-1] <= high:
-        raise MeasureError(f"{path}: the DC solution gives {final[-1]:.4f} V, outside {low} to {high} V")
+        raise MeasureError(f"{path}: the last value is {final[-1]:.4f}, outside {low} to {high}")
     return float(final[-1])
 
 

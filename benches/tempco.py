@@ -34,10 +34,10 @@ def environment():
 def deck_head(header, netlist, folder):
     """Models without the corner's temperature, the cells, and the top level."""
     lines = [line for line in header.read_text().splitlines() if not line.lower().startswith(".temp")]
-    logic = folder / "trim_sar"
+    logic = folder / "diotra_ctl"
     if not logic.exists():
-        logic.symlink_to(ROOT / "build" / "logic" / "trim_sar")
-    top = (ROOT / "cells" / "diotra.spice").read_text().replace("$ROOT/build/logic/trim_sar", "./trim_sar")
+        logic.symlink_to(ROOT / "build" / "logic" / "diotra_ctl")
+    top = (ROOT / "cells" / "diotra.spice").read_text().replace("$ROOT/build/logic/diotra_ctl", "./diotra_ctl")
     return "\n".join(lines) + f"\n.include {netlist}\n" + top + "\n"
 
 

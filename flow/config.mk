@@ -1,4 +1,4 @@
-# Trim logic on sky130hd
+# Trim and fuse control on sky130hd
 
 # Locate the project from this file, because the flow runs from its own folder
 # and a planted fault runs the same configuration in a copied tree.
@@ -6,9 +6,9 @@ export DIOTRA_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 export DIOTRA_ROOT := $(abspath $(DIOTRA_FLOW)/..)
 
 # Design
-export DESIGN_NAME = trim_sar
+export DESIGN_NAME = diotra_ctl
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(DIOTRA_ROOT)/rtl/trim_sar.sv
+export VERILOG_FILES = $(DIOTRA_ROOT)/rtl/trim_sar.sv $(DIOTRA_ROOT)/rtl/diotra_ctl.sv
 export SDC_FILE = $(DIOTRA_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -26,8 +26,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
 # The core spans more than two pitches (27 um) of the stock grid's met4 and met5 straps.
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 5 5 85 85
 export PLACE_DENSITY = 0.35
 
 # Timing repair

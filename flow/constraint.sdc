@@ -1,4 +1,4 @@
-# Trim logic constraints
+# Trim and fuse control constraints
 
 source /opt/signoff/sdc.tcl
 
@@ -19,16 +19,26 @@ set_load 0.02 [all_outputs]
 # Port budgets
 # Every register acts on the falling edge of TCLK, half a period after the rising edge
 # that the budgets count from. The comparator decides on the rising edge and holds DEC
-# until the next one, so DEC gets a quarter period to settle. TRIM and RST_N have no
-# fixed phase to TCLK and get the same window. An edge outside it is taken one clock
-# later by the TRIM register or the reset synchroniser.
+# until the next one, so DEC gets a quarter period to settle. TRIM, PGM and RST_N have
+# no fixed phase to TCLK and get the same window. An edge outside it is taken one clock
+# later by the TRIM or PGM register or by the reset synchronisers.
 set outside [at_mean_arrival tclk]
-set inputs [get_ports {above start rst_n}]
+set inputs [get_ports {above trim pgm rst_n}]
 set_input_delay {*}$outside -max [expr {0.25 * $period}] $inputs
 set_input_delay {*}$outside -min 0 $inputs
 
 # The ladder and VOUT settle in the last 1.5 us before the comparator decides on the
 # next rising edge, so the code and HALF must arrive within 0.5 us of the falling edge.
-set outputs [get_ports {code[*] half done}]
+# The program lines get the same budget, which their fuses do not need.
+set outputs [get_ports {code[*] half done pg[*]}]
 set_output_delay {*}$outside -max [expr {0.375 * $period}] $outputs
 set_output_delay {*}$outside -min 0 $outputs
+
+# Static inputs
+# The fuse bits and RDONE come from static latches of the read path, which settle
+# once at power-up and then hold, and a rising POK reaches the registers only through
+# the reset synchronisers. Their paths are false, and the zero budget only keeps every
+# input constrained.
+set static [get_ports {fuse[*] rdone pok}]
+set_input_delay {*}$outside 0 $static
+set_false_path -from $static

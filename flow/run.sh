@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# Trim logic flow
+# Trim and fuse control flow
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 root=$PWD
 work=build/flow
-results=$work/results/sky130hd/trim_sar/base
-reports=$work/reports/sky130hd/trim_sar/base
+design=diotra_ctl
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
 
 fail() {
     echo "flow: $*" >&2

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Trim logic testbench
+# Trim logic testbenches
 set -euo pipefail
 
 # Failures are figures for signoff, so the script passes them on and exits 0.
@@ -12,29 +12,56 @@ elif [ $# -gt 0 ]; then
     exit 2
 fi
 
-# Build apart from build/logic/trim_sar, which benches may be loading at the same time
+# Build apart from build/logic, which benches may be loading at the same time
 build=build/logic/testbench
-log="$build/trim_sar_tb.log"
 mkdir -p "$build"
 
-# Compile the testbench
-echo "compiling tests/trim_sar_tb.sv"
-iverilog -g2012 -o "$build/trim_sar_tb" rtl/trim_sar.sv tests/trim_sar_tb.sv
+total_failures=0
+total_unknown=0
 
-# Run, then insist on both result lines
-echo "running trim_sar_tb"
-vvp -n "$build/trim_sar_tb" | tee "$log"
-for name in failures unknown_outputs; do
-    if ! grep -q "^$name = [0-9][0-9]*$" "$log"; then
-        echo "trim_sar_tb: no $name line" >&2
-        exit 1
+# Compile and run one testbench, then add up its result lines
+# signoff judges every 'name = number' line, so each bench's own result lines are
+# printed under its name and only the sums at the end keep the bare form.
+run_bench() {
+    local bench=$1
+    shift
+    local log="$build/$bench.log"
+
+    echo "compiling tests/$bench.sv"
+    iverilog -g2012 -s "$bench" -o "$build/$bench" "$@" "tests/$bench.sv"
+
+    echo "running $bench"
+    local status=0
+    vvp -n "$build/$bench" 2>&1 | tee "$log" | sed -u -E "s/^(failures|unknown_outputs) = /$bench: \1 = /" || status=$?
+
+    # Insist on both result lines, which a bench that stopped early may lack
+    local name
+    for name in failures unknown_outputs; do
+        if [ "$(grep -c "^$name = [0-9][0-9]*$" "$log")" != 1 ]; then
+            echo "$bench: no single $name line (vvp exit $status)" >&2
+            exit 1
+        fi
+    done
+
+    local failures unknown
+    failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+    unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log")
+    total_failures=$((total_failures + failures))
+    total_unknown=$((total_unknown + unknown))
+
+    if [ "$failures" = 0 ] && [ "$unknown" = 0 ]; then
+        echo "$bench passed"
+    else
+        echo "$bench FAILED with $failures failures and $unknown unknown outputs"
     fi
-done
+}
 
-# Report the result
-if grep -q '^failures = 0$' "$log" && grep -q '^unknown_outputs = 0$' "$log"; then
-    echo "trim_sar_tb passed"
-else
-    echo "trim_sar_tb FAILED: $(grep -E '^(failures|unknown_outputs) = ' "$log" | paste -sd ' ')"
+run_bench trim_sar_tb rtl/trim_sar.sv
+run_bench diotra_ctl_tb rtl/trim_sar.sv rtl/diotra_ctl.sv
+
+# Report the sums
+echo "failures = $total_failures"
+echo "unknown_outputs = $total_unknown"
+if [ "$total_failures" != 0 ] || [ "$total_unknown" != 0 ]; then
     [ "$require_pass" = 0 ] || exit 1
 fi

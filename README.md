@@ -1,6 +1,6 @@
 # DIOTRA
 
-DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and the code leaves the IP on pins so that the microcontroller can store it.
+DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped.
 
 ```
  VIN ──┬──────────────┬───────────────────────┐
@@ -15,10 +15,16 @@ DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turn
                    │ ladder: 64 half steps, binary nfet tree │  │
                    └──────▲──────────────────────────────────┘  │
                           │ CODE[4:0], HALF                      │
- TREF ─ 1 kohm ─►┌────────┴──┐  DEC  ┌──────────┐               │
- TCLK ──────────►│ comparator│──────►│ trim_sar │──► CODE[4:0], DONE
- VOUT ──────────►│ StrongARM │       │ (SV)     │◄── RST_N, TRIM
-                 └───────────┘       └──────────┘
+ TREF ─ 1 kohm ─►┌────────┴──┐  DEC  ┌────────────┐             │
+ TCLK ──────────►│ comparator│──────►│ diotra_ctl │──► CODE[4:0], DONE
+ VOUT ──────────►│ StrongARM │       │ (SV)       │◄── RST_N, TRIM, PGM
+                 └───────────┘       │            │
+   ┌────────┐ POK, RDONE             │            │
+   │  por   ├───────────────────────►│            │
+   │        ├─RD─►┌─────────┐ FUSE   │            │
+   └────────┘     │ efuse   ├───────►│            │
+          MRG ───►│ 6 links │◄───────┤            │
+                  └─────────┘  PG    └────────────┘
 ```
 
 The reference is the sum of the gate-source voltage of one subthreshold nfet_01v8, which falls with temperature, and the difference of gate-source voltages of two subthreshold devices of unequal W/L, which rises with it. The sum is set where its drift is zero and scaled to about 0.6 V by a 3 : 12 divider. The reference and the trim ladder form the drawn reference core, `refcore`, which a klayout.db script draws from plain shapes and which every whole-circuit figure below simulates as Magic extracts it.
