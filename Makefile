@@ -35,7 +35,7 @@ build/logic/trim_sar: rtl/trim_sar.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
-# trim logic through the OpenROAD flow, one core
+# logic through the OpenROAD flow, one core
 flow:
 	bash flow/run.sh
 
@@ -63,7 +63,7 @@ trim: logic layout
 # shortest benches at the crossings of the specification ranges
 CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_cold_high
 crossings: logic layout
-	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq fuse_read fuse_startup --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # temperature rows under mismatch on the extracted core, outside CI
 tempco-mismatch: logic layout

@@ -16,7 +16,7 @@ xenp en rdb vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * Delay the release of the latches
 * The RC delay does not depend on VIN, so the legs settle before the latches decide at 1.0 V as at 1.98 V.
-xrdel en rdc vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ 200 kohm, with xcdel about 40 ns to the inverter threshold
+xrdel en rdc vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, with xcdel about 40 ns to the inverter threshold
 xcdel vss rdc vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.28 pF of gate
 xdl1n rddb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum gate on the slow node
 xdl1p rddb rdc vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5x the nfet

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("ea", "pass", "comparator")
+BLOCKS = ("ea", "pass", "comparator", "por", "efuse", "fuse_links")
 
 # Wells, taps, guard rings and routing double the device footprint of a hand-drawn analog block
 OVERHEAD = 2.0
@@ -21,7 +21,7 @@ def footprint(line):
     size = parameters(line)
     if "_cap_mim_" in line:
         return (size["w"] + 2.0) * (size["l"] + 2.0)
-    if "_res_high_po" in line:
+    if "_res_high_po" in line or "_res_generic_po" in line:
         return (size["w"] + 1.5) * (size["l"] + 4.0)
     if "fet_" in line:
         fingers = size.get("nf", 1.0)

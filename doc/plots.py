@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "diotra" / "spec"
+# The run folder may be given, for a run made in a clean clone
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "diotra" / "spec"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCE = "signoff run signoff/diotra.toml, reference core extracted from its drawing"
 
@@ -87,3 +88,18 @@ trial.set_ylabel("code")
 trial.set_xlabel("time (us)")
 trial.legend(loc="lower right")
 save(figure, "trim.png")
+
+# Plot the power-up of a programmed part at tt
+columns = table(RUN / "fuse_startup" / "tt" / "power_up.txt")
+time = columns[0] * 1e6
+figure, axes = plt.subplots(figsize=(5, 3.2))
+axes.plot(time, columns[1], label="VIN")
+axes.plot(time, columns[3], label="pok", linewidth=0.8)
+axes.plot(time, columns[5], label="rd", linewidth=0.8)
+axes.plot(time, columns[7], label="VOUT")
+axes.set_xlim(0, 30)
+axes.set_xlabel("time (us)")
+axes.set_ylabel("voltage (V)")
+axes.set_title("Power-up of a part fused with code 25, 10 mA, tt")
+axes.legend(loc="lower right")
+save(figure, "power_up.png")
