@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.2, R4.3, R4.7 and R4.8 come from a third reading, of the fuse read path, and their figures from the ``signoff sim`` runs that the design notes name. The other findings of that reading concern the retention mode, which is not built yet, and are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - R3.4
      - The comparator width fault moved no model figure that CI judges, and signoff's goals bound only row figures.
      - moderate
-     - The model-moving fault is ``ea_pair_size``, the amplifier's input pair at the minimum size of the low-Vt pfet. A ``[[goal]]`` holds ``spec.untrimmed_spread`` at the stretch row's 5%. signoff refuses a fault aimed at ``goals``, so the fault stands open in ``signoff/pending`` with a reason that starts with ``tool:``, and ``tests/run_ea_pair_size.sh`` plants it in a copy and holds the model's figure to the goal (14.3% against 5%, against 3.5% without the fault).
-     - ``make fault-ea-pair-size``, run by ``make test``.
+     - The model-moving fault is ``ea_pair_size``, the amplifier's input pair at the minimum size of the low-Vt pfet. A ``[[goal]]`` holds ``spec.untrimmed_spread`` at the stretch row's 5%. signoff refuses a fault aimed at ``goals``, so the fault's entry gives a ``command`` instead: signoff plants the patch in its own copy and runs ``tests/check_spread.sh`` there, which runs the ``model`` bench at tt and fails when ``untrimmed_3sigma_pct`` exceeds the goal (14.3% against 5% with the fault, 3.5% without it).
+     - The ``ea_pair_size`` fault in ``signoff/diotra.toml``.
    * - R3.5
      - Thirty comparator samples of the full offset bench take about 600 s a corner, twice the model's budget.
      - moderate
@@ -132,3 +132,23 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - minor
      - Every port and every net that a bench probes or seeds is labelled on metal in the top cell of its leaf (``vref``, ``ng``, ``pg``, ``r``, ``a2``, ``x2``, ``raw`` and ``s`` in ``ref``, the taps ``t1`` to ``t63`` in ``ladder``).
      - ``core_start`` under the ``ref_startup`` fault, which runs to its end and fails on its figure. ``ref_start``, ``startup`` and ``ladder_tree`` on the extracted core.
+   * - R4.2
+     - The logic can learn that the read has ended only by remembering rd, and its registers leave reset through TCLK. In the field TCLK is stopped, so the logic would never apply the fused code.
+     - serious
+     - ``por`` holds rdone in a static latch, set as rd falls and cleared while pok is low. ``diotra_ctl`` applies the fused code with HALF high through gates alone while the valid bit and rdone are high and no search has started since reset.
+     - ``fuse_startup`` at every corner (programmed part, TCLK stopped, CODE must show the fused 25), ``startup`` (CODE must show 16 on an unprogrammed part), ``fuse_read`` (rdone cleared in the brown-out), and the select cases of ``tests/diotra_ctl_tb.sv``.
+   * - R4.3
+     - A trip point built from thresholds spreads widely, and a trip centred at tt could lie above the 1.62 V supply at ss_cold, so pok would never rise and no read would happen.
+     - serious
+     - The trip comes from a long nfet stack against one long pfet, both gated by VIN, set for 1.26 V at tt. It measures 1.40 V at ss_cold and 1.12 V at ff_hot on a 1 ms ramp, 1.46 and 1.18 V on the 100 us ramp, with 80 to 92 mV of hysteresis (``signoff sim`` of ``fuse_read`` during design, design notes).
+     - ``fuse_read`` at every corner prints both trip points and reads both patterns on the 100 us ramp, with 10 mismatch samples at each corner.
+   * - R4.7
+     - A link left near 2 kohm reads 1 at 27 C but may read 0 cold, and the part would then start on the reset code.
+     - moderate
+     - MRG removes a low-Vt bypass across 1.7 kohm of the same poly, which raises the sense reference from 1.5 to 3.2 kohm. 5 kohm is the low end of the blown range and must still read 1, so the reference stays below it.
+     - ``fuse_read`` margin case with MRG high: 5 kohm and open read 1, 2 kohm reads 0, at every corner and in every mismatch sample. The fault ``fuse_sense_ref`` fails this case.
+   * - R4.8
+     - A brown-out during the program walk after the valid bit was blown would leave a part that reads as valid with a partial code.
+     - minor
+     - The walk blows the code's ones from bit 0 to bit 4, one TCLK period each, and the valid bit last. pok or RST_N falling clears PG at once.
+     - ``tests/diotra_ctl_tb.sv``: walks of seven codes checked period by period, pok and RST_N cut after each walk edge, with no valid bit on a cut before the last edge.

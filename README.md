@@ -74,7 +74,7 @@ Run the tests and the sign-off, as CI does:
 
     make test
 
-`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref` and `ladder` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
+`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `efuse`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref` and `ladder` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
 
 Draw the reference core and check it:
 
@@ -83,26 +83,26 @@ Draw the reference core and check it:
 
 `make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds` and the top cell `refcore.gds` that stacks them for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` runs the `model` bench at the three corners and trims 100,000 modelled parts at each, which takes about 10 CPU-minutes. It writes the trim yield record `doc/yield.md` and its histogram `doc/yield.png`.
 
-Harden the trim logic with the stock OpenROAD flow on sky130hd:
+Harden the logic with the stock OpenROAD flow on sky130hd:
 
     make flow
 
-`make flow` runs `flow/run.sh`, which routes `trim_sar` in `build/flow` on one core and prints the worst setup and hold slack at the slow and fast corners and the count of routing, DRC and antenna violations.
+`make flow` runs `flow/run.sh`, which routes `diotra_ctl` in `build/flow` on one core and prints the worst setup and hold slack at the slow and fast corners and the count of routing, DRC and antenna violations.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the model, the logic testbench, the OpenROAD flow, the goal on the untrimmed spread and the two planted faults of the circuit and the logic. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests, the stand-in for the `ea_pair_size` fault and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 9.9 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose only open item is the `ea_pair_size` fault's entry.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the three planted faults of the circuit and the logic. signoff plants `ea_pair_size` in its own copy and runs `tests/check_spread.sh` there, which runs the `model` bench at tt and fails when the untrimmed spread exceeds the goal. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 9.9 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose only open item is the `ea_pair_size` fault's entry.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block (`ref`, `ladder`, `ea`, `pass`, `comparator`) and the top level `diotra.spice` |
-| `rtl/` | `trim_sar.sv`, the binary search |
-| `flow/` | The OpenROAD flow set-up for `trim_sar` on sky130hd and `run.sh`, which runs it |
+| `cells/` | One SPICE subcircuit a block (`ref`, `ladder`, `ea`, `pass`, `comparator`, `por`, `efuse`, `fuse_links`) and the top level `diotra.spice` |
+| `rtl/` | `diotra_ctl.sv`, the logic top with the code select and the program walk, and `trim_sar.sv`, the binary search inside it |
+| `flow/` | The OpenROAD flow set-up for `diotra_ctl` on sky130hd and `run.sh`, which runs it |
 | `model/` | The Python output model and the trim yield record |
 | `benches/` | ngspice decks, the temperature and model command benches and the measurement script |
 | `layout/` | `refcore.py`, which draws the reference core, with the leaf cells `ref.py` and `ladder.py` and the device shapes in `devices.py` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `tests/` | Measurement and model tests, the trim logic testbench, the planted faults in `tests/faults/` and the stand-in that plants `ea_pair_size` |
+| `tests/` | Measurement and model tests, the two logic testbenches, the planted faults in `tests/faults/` and `check_spread.sh`, which the `ea_pair_size` fault runs |
 | `doc/` | Datasheet, design review table, design notes, the trim yield record, plots that `doc/plots.py` draws from the last sign-off run, the layout plot that `doc/layout_plot.py` draws from the GDS, and `area.py`, which estimates the area of the undrawn blocks |

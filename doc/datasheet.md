@@ -1,6 +1,6 @@
 # DIOTRA datasheet
 
-DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, which leaves the IP on pins.
+DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped.
 
 Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. A later `.ci/run` on a clean clone of commit 67c7f78, after changes to the logic test's script and to the Python packages that CI installs, gave the same worst figure for every row of its `signoff/diotra.toml` report. In those runs the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core.
 
@@ -13,9 +13,11 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | VOUT | output | 1.2 V rail, 0.1 to 10 mA |
 | TREF | input | tester's 1.2 V reference, through the tester's own 1 kohm |
 | TCLK | input | trim clock, 250 kHz, stopped low or high in operation |
-| RST_N | input | reset of the trim logic, active low, asserted at once and released through two TCLK stages |
+| RST_N | input | reset of the logic, active low, asserted at once and released through two TCLK stages, tie high in the field |
 | TRIM | input | starts a search on its rising edge |
-| CODE[4:0] | output | trim code, for the microcontroller to store |
+| PGM | input | starts the program walk on its rising edge, tester only, low in the field |
+| MRG | input | margin read, raises the fuse sense threshold, tester only, low in the field |
+| CODE[4:0] | output | code applied to the ladder |
 | DONE | output | high once a search has finished |
 
 ## Operating conditions
@@ -57,15 +59,41 @@ Releasing the 10 mA load is the largest excursion of the output, 132.5 mV at ff_
 
 ![Loop gain at tt](loop.png)
 
+## Power-up
+
+The power-on detector `por` raises pok once VIN passes its rising trip point, which comes from device thresholds and not from the reference. pok starts one read pulse rd of about 1.2 us, during which the six sense latches compare each link with a poly reference of about 1.5 kohm. The latches hold their bits from the end of rd with no clock and no static current, and `por` then holds rdone high in a static latch until pok falls. While pok is low the logic is in reset and the program switches are held off. A brown-out below the falling trip point clears the latches, rdone and the logic, so the next rise reads the fuses again.
+
+An unprogrammed part reads all zeros and applies the reset code 10000 with the half step. A part whose valid fuse reads 1 applies its fused code with the half step once rdone rises, for as long as no search has started since reset. CODE[4:0] always shows the code on the ladder.
+
+![Power-up of a programmed part](power_up.png)
+
 ## Trimming on the tester
 
-Hold RST_N low once VIN is up, then release it. The logic resets to code 10000 with the half step applied, which gives the untrimmed output, and leaves reset on the second falling edge of TCLK after RST_N rises. Run TCLK at 250 kHz, connect the 1.2 V reference to TREF through 1 kohm, and keep TRIM low until the third falling edge of TCLK after RST_N rises. A TRIM that is high before then is taken as held through reset, and no search starts until it has been low.
+The logic is reset while pok is low at power-up, and while RST_N is low. It starts with code 10000 and the half step applied on an unprogrammed part, which gives the untrimmed output, and with the fused code on a programmed one. It leaves reset on the second falling edge of TCLK after pok and RST_N are both high. Run TCLK at 250 kHz, connect the 1.2 V reference to TREF through 1 kohm, switch on the load, and keep TRIM low until the third falling edge of TCLK after that. A TRIM that is high before then is taken as held through reset, and no search starts until it has been low.
 
 Raise TRIM. The logic registers TRIM once on each falling edge of TCLK, and the search starts on the falling edge after the first one that finds TRIM high. A TRIM edge close to a falling edge therefore starts the search at most one clock later. At each rising edge of TCLK the comparator decides whether VOUT is above TREF, and the logic moves the code at the following falling edge, so each code has 2 us to settle. While searching, the ladder tap is 2 x code, half a step above its final place. The search keeps the largest code whose trial output is still at or above TREF, and when DONE rises the tap moves to 2 x code + 1. The output then lands within half a step of TREF, plus the comparator offset. DONE rises on the sixth falling edge after the one that first registers TRIM high, 24 us later at 250 kHz. Read CODE[4:0] once DONE is high, and stop TCLK to save the comparator's switching current. TRIM is otherwise ignored, so it may stay high after the search.
 
 Raising the code lowers VOUT by 0.86 to 0.93% a step (the model's `step_pct` at the three corners). The 32 codes span about plus and minus 11% around the untrimmed output.
 
 ![Trim search at tt](trim.png)
+
+## Programming the fuses
+
+Program the code found by the search before the part leaves the tester:
+
+1. Hold VIN at 1.98 V. Each blown link takes about 12 mA through its program switch of at most 19 ohm at tt.
+2. Run a search as above and wait for DONE.
+3. Raise PGM. It is registered on the falling edge of TCLK like TRIM and acts only on a rising edge seen after reset with DONE high. PGM that is high before DONE, or held high through reset, does nothing until it falls and rises again.
+4. The walk arms on the next falling edge, then takes one TCLK period a fuse: bits 0 to 4 of the code, each blown only where the code has a 1, then the valid bit. The last program line falls eight falling edges after the one that first registers PGM high, 32 us at 250 kHz. A TRIM edge during the walk is ignored, and pok or RST_N falling ends the walk at once. Because the valid bit is blown last, a walk cut short leaves a part that reads as unprogrammed.
+5. Power-cycle the part with TCLK stopped and check that CODE[4:0] shows the code.
+6. Power-cycle it again with MRG high and reject the part if CODE[4:0] differs. MRG raises the sense reference to about 3.2 kohm, so a link that blew only to about 2 kohm, which could read 0 at another temperature, shows up on the tester.
+
+| Link | Normal read | Margin read |
+|---|---|---|
+| Intact (about 146 ohm at tt) and three times it | 0 | 0 |
+| 2 kohm | | 0 |
+| 5 kohm, the low end of the blown range, and open | 1 | 1 |
+
 
 ## Model and trim yield
 
@@ -96,7 +124,10 @@ The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, 
 | Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
 | Comparator | `cells/comparator.spice` | StrongARM with an SR latch and 20 pF of MIM on TREF. |
-| Trim logic | `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK, one registered copy of TRIM and a two-stage reset synchroniser. Hardened on sky130hd with the stock OpenROAD flow. |
+| Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. 0.24 uA at tt. |
+| Fuse sense latches | `cells/efuse.spice` | Per bit, a link leg and a 1.5 kohm reference leg of res_generic_po, each with a 10 kohm load, on only while rd is high, and a CMOS latch fed from the two taps. MRG adds 1.7 kohm to the reference. A 50/0.15 um program nfet per link, gated by PG and pok. |
+| Fuse links | `cells/fuse_links.spice` | Six res_generic_po links of 0.5/1.35 um, about 146 ohm at tt. |
+| Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy of TRIM and of PGM, the code select, the program walk and two-stage reset synchronisers. Hardened on sky130hd with the stock OpenROAD flow. |
 
 The routed logic has 43 cells, 812 um2 of cell area at 24% utilisation. At the slow and fast corners with a 5% derate its worst setup slack is 497.8 ns and its worst hold slack 0.17 ns, with no routing, DRC or antenna violation (`flow` bench).
 
@@ -108,11 +139,14 @@ The reference core is drawn: the reference with its start-up (`ref`) and the tri
 |---|---|---|
 | `ref` (133.6 x 160.9 um) | LVS of the drawing | 21,487 um2 |
 | `ladder` (406.8 x 46.3 um) | LVS of the drawing | 18,844 um2 |
-| `trim_sar` (70 x 70 um die) | routed layout | 4,900 um2 |
+| `diotra_ctl` (90 x 90 um die) | routed layout | 8,100 um2 |
 | `ea` | estimate | 11,408 um2 |
 | `pass` | estimate | 8,218 um2 |
 | `comparator` | estimate | 11,378 um2 |
-| Total | drawn 45,231 um2, estimated 31,003 um2 | 76,234 um2 (0.076 mm2) |
+| `por` | estimate | 5,062 um2 |
+| `efuse` | estimate | 7,819 um2 |
+| `fuse_links` | estimate | 128 um2 |
+| Total | drawn 48,431 um2, estimated 44,013 um2 | 92,444 um2 (0.092 mm2) |
 
 The plot below stacks the two drawn cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
 

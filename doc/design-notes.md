@@ -35,6 +35,9 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 - **Set-type registers behind clock inverters.** Yosys maps the four registers that reset high to rising-edge `dfstp` cells behind clock inverters, which gives four CTS-0041 warnings. The port budgets therefore take a `dfrtn` clock pin as their reference.
 - **Balanced latch at the operating point.** With the clock stopped, the operating point put the comparator's NAND latch at its balanced state, drawing 45 uA and doubling the quiescent current (92 uA in `iq`, tt). One pull-up of the latch is now wider, so the operating point lands on a stable state (47.5 uA in `iq`, tt).
 
+- **Reset lost at time zero in the co-simulation.** The d_cosim shim sets every input of the Icarus model to 0 before the processes start, with no event, so a register whose asynchronous reset came straight from the pok input stayed unknown with pok low from time zero and TCLK stopped. A net driven by a continuous assignment does see the falling edge at time zero (a small ngspice deck, one register). `diotra_ctl` therefore feeds every reset from `assign clear_n = rst_n & pok`, and its testbench drives both low in its initial block for the same reason.
+- **A task named `program`.** `program` is a SystemVerilog keyword, so the testbench did not compile. The task is `burn`.
+
 ## Amplifier and pass device
 
 - **Pass device leaking at ff_hot.** A 2 mm device at L = 0.15 um passed 5 uA with zero Vsg at ff_hot, so the amplifier could not shut it to 20 uA within its swing. The device is 1600/0.2 um, which needs Vsg 1.2 V for 10 mA at ss_cold and shuts to 20 uA at a gate 0.41 V below VIN at ff_hot.
@@ -145,3 +148,41 @@ The limits are 1.164 and 1.236 V. The tt samples come from `make tempco-mismatch
 | ss, -40 C, 1.62 V, passives low | quiescent current 62.5 uA | 60 uA at tt only |
 
 The quiescent current is bounded at the typical corner only, so signoff reports it as missed at that crossing and `make crossings` exits with an error. The low resistors raise the divider and bleed currents from 20 to about 25 uA, which accounts for most of the rise, and the stronger bias of the fast pull-down adds about 1.5 uA. An earlier run on the schematic, before the load-step repair, gave 148.6 mV, 35.9 dB and 60.9 uA for the same three figures.
+
+## Fuse read path
+
+The figures in this section come from `signoff sim` runs of the named bench on the schematic of `por` and `efuse`, in scratch configurations that list the two cells, at the corner named.
+
+### Power-on detector
+
+- **pok early on a ramp.** Without a capacitor on the detect node, pok rose at 0.98 V on the 10 us ramp and at 0.77 V on the 100 us ramp at tt, because the 290 um nfet stack takes microseconds to settle and the node floated up with VIN. 0.2 pF of MIM on the node holds it low until the stack has settled.
+- **No operating point at ss, -40 C.** nfet_01v8 of 0.42 um width and about 20 um length gives NaN in the ss model at -40 C. The stack devices are 0.5 um wide.
+- **Hysteresis of 250 to 400 mV.** A switched pull-up pfet in parallel with the detector's pfet, at full and at a quarter size, gave far more than planned, most of it from the delay of the stack on the ramp. The detector now shorts 1.5 of the 14.5 stack units while pok is low (about 80 mV), and the trip points are measured on a 1 ms rise and fall.
+- **Logic pull-ups too weak at low VIN.** pfet_01v8 of 0.5 um length needs about 0.86 V of gate drive for 100 nA at tt, so pokb lagged VIN by 0.3 V and rd pulsed to 0.71 V at 0.72 V of VIN on the slow ramp. The logic of `por` uses 0.15 um pull-ups.
+- **Leakage of the detect inverter.** With pok high the detect node sits about 0.2 V below VIN, and a 0.15 um pfet there leaked 0.5 uA at ff_hot. A pok-gated series pfet stopped the brown-out from working at ss_cold, because pokb could not rise at 0.9 V. One 2/0.25 um pfet leaks 0.2 nA at ff_hot and drives 35 nA at 0.9 V and ss_cold.
+- **rdone kept through a brown-out at ss_cold.** An early version did not clear rdone when VIN fell to 0.9 V at ss_cold. A weaker keeper (0.42/2 um), a wider reset nfet (2 um) and the short pull-ups above fixed it together, and the cause was not isolated.
+
+### Sense latches
+
+- **Latch too slow at 1.0 V.** With 5 kohm loads and the latch pfets' wells on VIN, the taps sat low and body effect nearly cut the pfets off, so one bit took about 1 us. The loads are 10 kohm and each latch pfet has its well on its own tap.
+- **Threshold drift at 1.0 V and ss_cold.** A regular-Vt pfet bypassing the margin resistor stayed near 10 kohm, which moved the normal threshold to about 3.4 kohm. The bypass is a low-Vt 8/0.35 um pfet.
+- **Latch decisions that follow the time step.** The latch regenerates in nanoseconds, and with steps of several nanoseconds across the release ngspice's trapezoidal integration settled it on the wrong side, so fine and coarse steps disagreed. 32 fF on each side slow the regeneration to about 3 ns, and the block bench `efuse` forces short steps for 200 ns after each rise of rd.
+- **Mismatch steering the latch.** A slow end of the equalize pulse let the mismatch of the equalizing nfets in subthreshold steer the latch, and a weak equalize left the cleared state in place, up to 10 wrong bits in a mismatch sample. The pulse now ends in about 1 ns with strong pull-downs, and the loads on the two sides are balanced with a dummy inverter and an off nfet.
+- **Release before the legs settled.** Weaker enable and equalize drivers, tried to cut leakage at ff_hot, made the enable take 150 ns at 1.0 V and ss_cold, so the latch released before the legs had settled. The enable pfet is 4/0.15 um, the equalize pfets 2 um wide, and the delay longer.
+- **A delay resistor whose model loses its temperature coefficient.** The 200 kohm resistor that delays the release of the latches was res_xhigh_po, which loses its temperature coefficient in ngspice. It is res_high_po of 0.35/200 um. `fuse_read` then read every bit right at the three corners and in 10 mismatch samples at each (run `hp1`).
+- **One wrong bit at 1.0 V, ss_cold, sample 9.** The 0.42 um equalizing nfets barely turn on at 1.0 V and -40 C, and their mismatch tilted the two sides. An nfet now shorts the two sides during the equalize pulse.
+
+### Whole read path
+
+- **Reads that depended on the time step.** In `fuse_read`, with `por` driving rd, an earlier version of the latches read two 5 kohm links as 0 on the 100 us ramp at tt with 20 ns steps, and a 2 kohm link as 1 in the margin read at ff_hot with 5 ns steps, which was right with 0.2 ns steps. With 1 ns steps every case was right at every corner, but a run took 5.6 minutes. The final latches read 8 to 14 bits wrong at the three corners with 5 ns steps. The bench sets `.options trtol=1`, which holds the steps short across each decision, and with it the final latches read every case right at the three corners with steps of at most 10 to 50 ns, in about 40 s a run. With 10 mismatch samples at each corner no bit was read wrong (run `frmc1`).
+- **Trip points lag a fast ramp.** On the 100 us ramp the rising trip reads 1.32, 1.46 and 1.18 V at tt, ss_cold and ff_hot against 1.26, 1.40 and 1.12 V on a 1 ms ramp, and on the 5 us brown-out pok fell only once VIN had reached 0.9 V. `fuse_read` takes both trip points from a rise and a fall of 1 ms, and prints the trip on the 100 us ramp beside them.
+- **False edges near zero supply.** Against half of VIN, an output floating at a few tens of millivolts near zero supply read as a rising edge, which gave a trip point of 0.004 V at ff_hot. Below 0.6 V of VIN the probes compare with 0.3 V.
+- **Figures lost between runs.** Each `tran` opens a plot of its own, so figures set with `let` in one case were gone at the end of the bench. They live in the constant plot, set before the first run to values out of range.
+
+### Power-up of the whole circuit
+
+- **An ideal load on an unpowered output.** Once `trim` ramped VIN from zero, its ideal 1 mA sink drove VOUT to -28.8 V before the supply was up. The fast pull-down's coupling capacitors then lifted its source node to 24 V as VOUT recovered, and the loop settled 12 mV low (1.2058 against 1.2181 V untrimmed, at tt), so the search took code 17 instead of 18. The sink is switched on at 12 us, once VIN is up, as a tester applies its load. The search then gave code 18 and 1.2013 V again (run `tr2`).
+- **The logic's simulation runs once in a session.** `startup` took its final values from an `op` before its transient. With the logic in the top, the transient then failed with "This VVP simulation has already run and can not be reused", also after `reset`. `startup` and `fuse_startup` take the final values from a copy of the analog core with the code forced on the ladder, whose operating point at time zero of the transient is its DC solution.
+- **Fault seen to fail.** With `tests/faults/fuse_sense_ref.patch` applied to a copy, `fuse_read` at tt counted 2 errors, the two 2 kohm links of the margin read, which read 1. The normal read still passed there, because the threshold fell to just above three intact links.
+- **Spread check seen to pass.** `tests/check_spread.sh`, which the `ea_pair_size` fault runs in signoff's planted copy, printed 3.52% on the clean tree.
+
