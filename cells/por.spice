@@ -48,7 +48,7 @@ xrt2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit
 xrt3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit
 xrt4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit
 xrt5 t4 tc vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit
-xct tc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xct tc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, so rd stays within 0.5 to 2 us when resistors and capacitors are both high or both low
 xmtr tc pokb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor while pok is low, overrides xmtl
 
 * Done latch
