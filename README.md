@@ -31,7 +31,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. The commit that added this table changed only documents and plots. A later `.ci/run` on a clean clone of commit 67c7f78, after changes to the logic test's script and to the Python packages that CI installs, gave the same worst figure for every row of its `signoff/diotra.toml` report. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
+Every figure below comes from one `.ci/run` on a clean clone of commit 1e9fddc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` and took 16.5 minutes on 8 cores. The commit that added this table changed only documents. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,13 @@ Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, 
 | Unity-gain frequency at 0.1 and 10 mA | | 0.40, 1.14 MHz | 0.48, 1.01 MHz | 0.41, 1.28 MHz | extracted core | |
 | Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.2 dB | 36.1 dB | 38.6 dB | extracted core | met |
 | Reference rejection at 10 kHz | | 55.1 dB | 55.2 dB | 56.1 dB | extracted core | |
-| Quiescent current, no load, clock stopped | at most 60 uA | 49.0 uA | | | extracted core | met |
-| Start-up with 10 mA, output within 2% | at most 20 us | 11.4 us | 13.3 us | 9.4 us | extracted core | met |
+| Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 49.2 uA | | | extracted core | met |
+| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 11.35 us | 13.26 us | 9.34 us | extracted core | met |
+| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 11.28 us | 13.16 us | 9.28 us | extracted core, schematic read path | met |
+| Fuse read errors, two patterns, 10 us and 100 us ramps, brown-out, PG high through the ramp, margin read | 0 | 0, and 0 in 10 mismatch samples | 0 | 0 | schematic `por`, `efuse` | met |
+| Rising and falling trip point of pok, 1 ms ramps | rising 1.0 to 1.5 V, hysteresis at least 50 mV | 1.259, 1.184 V | 1.402, 1.318 V | 1.118, 1.044 V | schematic `por` | met |
+| Width of rd, pok to the end of rd, 10 us ramp | 0.5 to 2 us, at most 2 us | 1.09, 1.09 us | 1.17, 1.18 us | 1.01, 1.02 us | schematic `por` | met |
+| Largest link current during the read, supply current of `por` and the latches after it | at most 0.5 mA, at most 1.1 uA at tt | 0.162 mA, 0.24 uA | 0.157 mA, 0.20 uA | 0.165 mA, 0.95 uA | schematic `por`, `efuse` | met |
 | Reference within 1% after a 10 us ramp ends | at most 10 us | 2.3 us | 3.6 us | 1.5 us | extracted core | met |
 | Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | extracted core | met (settled before the ramp ends) |
 | Drawn reference alone within 1% after a 10 us ramp ends | at most 10 us | 0.28 us | 2.06 us | 0.18 us | extracted `ref` | met |
@@ -57,7 +62,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit e19da5b, 
 | Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.4 ppm/C | | | extracted core | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | schematic comparator | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
-| Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 497.8 ns, 0.17 ns | | | routed sky130hd layout | met |
+| Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 496.3 ns, 0.09 ns | | | routed sky130hd layout | met |
 | Routed logic, routing, DRC and antenna violations | 0 | 0 | | | routed sky130hd layout | met |
 
 The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The four planted faults are `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike), which fails the drawn core's start-up with 1020 us at every corner, `ladder_tap` (one leaf switch drawn to the neighbouring tap), which fails LVS, `logic_half` (HALF left low after DONE), which fails the logic testbench with 175 failures, and `ea_pair_size` (the amplifier's input pair at the minimum size), which raises the model's untrimmed spread from 3.52 to 14.31%. signoff caught the first three. It refuses a fault aimed at a `[[goal]]`, so `ea_pair_size` stands open in `signoff/pending` with a reason that starts with `tool:`, and `make fault-ea-pair-size`, which `make test` runs, catches it instead. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
@@ -91,7 +96,7 @@ Harden the logic with the stock OpenROAD flow on sky130hd:
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the three planted faults of the circuit and the logic. signoff plants `ea_pair_size` in its own copy and runs `tests/check_spread.sh` there, which runs the `model` bench at tt and fails when the untrimmed spread exceeds the goal. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 9.9 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose only open item is the `ea_pair_size` fault's entry.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the three planted faults of the circuit and the logic. signoff plants `ea_pair_size` in its own copy and runs `tests/check_spread.sh` there, which runs the `model` bench at tt and fails when the untrimmed spread exceeds the goal. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 16.5 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose open items are the seven retention rows in `signoff/pending`. All three planted faults of `diotra` were caught: `logic_half` with 357 failures, `fuse_sense_ref` with up to 5 errors in the mismatch samples, and `ea_pair_size` with an untrimmed spread of 14.31% against 3.52% clean.
 
 ## Files
 

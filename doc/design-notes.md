@@ -162,6 +162,8 @@ The figures in this section come from `signoff sim` runs of the named bench on t
 - **Leakage of the detect inverter.** With pok high the detect node sits about 0.2 V below VIN, and a 0.15 um pfet there leaked 0.5 uA at ff_hot. A pok-gated series pfet stopped the brown-out from working at ss_cold, because pokb could not rise at 0.9 V. One 2/0.25 um pfet leaks 0.2 nA at ff_hot and drives 35 nA at 0.9 V and ss_cold.
 - **rdone kept through a brown-out at ss_cold.** An early version did not clear rdone when VIN fell to 0.9 V at ss_cold. A weaker keeper (0.42/2 um), a wider reset nfet (2 um) and the short pull-ups above fixed it together, and the cause was not isolated.
 
+- **Read pulse too long at a crossing.** `make crossings` with `fuse_read` gave rd 2.10 us and pok to the end of rd 2.10 us at ff, 85 C and 1.98 V with resistors and capacitors high, against 2 us, and 0.84 us at ss, -40 C and 1.62 V with them low (run `crossings-fuse`). The timer is res_high_po against MIM, so it moves with both passives. Its capacitor is 1.8 pF instead of 2 pF, and rd then spans 0.75 to 1.81 us over the three sign-off corners and the four crossings (run `crossings-fuse2`).
+
 ### Sense latches
 
 - **Latch too slow at 1.0 V.** With 5 kohm loads and the latch pfets' wells on VIN, the taps sat low and body effect nearly cut the pfets off, so one bit took about 1 us. The loads are 10 kohm and each latch pfet has its well on its own tap.
@@ -186,3 +188,5 @@ The figures in this section come from `signoff sim` runs of the named bench on t
 - **Fault seen to fail.** With `tests/faults/fuse_sense_ref.patch` applied to a copy, `fuse_read` at tt counted 2 errors, the two 2 kohm links of the margin read, which read 1. The normal read still passed there, because the threshold fell to just above three intact links.
 - **Spread check seen to pass.** `tests/check_spread.sh`, which the `ea_pair_size` fault runs in signoff's planted copy, printed 3.52% on the clean tree.
 
+
+The fuse benches were run at the same four crossings, outside `make crossings` and without the other benches, with `signoff sim benches/crossings.toml`. `fuse_startup` settled within 9.65 to 12.20 us with code 25 on the pins (run `crossings-fuse`, before the timer change of the read path). After that change `fuse_read` read every bit right, with the rising trip at 1.115 to 1.405 V, at least 65.9 mV of hysteresis, rd of 0.75 to 1.81 us, at most 0.195 mA through a link and at most 0.95 uA after the read (run `crossings-fuse2`, which also ran the three sign-off corners). The other benches were not run again at the crossings after the read path was added.
