@@ -5,7 +5,7 @@ DIOTRA drawn reference start-up
 
 * supply ramp
 vin vin 0 pwl(0 {vstart} {tramp} {vdd})
-xref vin 0 vref ibn ref
+xref vin 0 vref vret ibn ref
 
 * amplifier bias diode and the mirror gates on ibn
 xmpb ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

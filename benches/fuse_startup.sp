@@ -21,7 +21,7 @@ rl0 vin f0 5k
 .ends links_programmed
 
 * trim clock stopped, RST_N high, program and margin pins low
-xdut vin 0 vout tref 0 vin 0 0 0 code4 code3 code2 code1 code0 done f5 f4 f3 f2 f1 f0 diotra_body
+xdut vin 0 vout tref 0 vin 0 0 0 0 code4 code3 code2 code1 code0 done f5 f4 f3 f2 f1 f0 diotra_body
 xlinks vin f5 f4 f3 f2 f1 f0 links_programmed
 
 * The final values come from a DC solution of the same analog core at full supply
@@ -29,7 +29,7 @@ xlinks vin f5 f4 f3 f2 f1 f0 links_programmed
 vfinal vfinal 0 {vdd}
 rload_final vout_final 0 120
 cload_final vout_final 0 200p
-xfinal vfinal 0 vout_final tref 0 dec_final vfinal vfinal 0 0 vfinal vfinal diotra_analog
+xfinal vfinal 0 vout_final tref 0 dec_final vfinal vfinal 0 0 vfinal vfinal 0 diotra_analog
 
 * running state for the DC solution
 .nodeset v(vout_final)=1.2 v(xfinal.vref)=0.6 v(xfinal.xref.ng)=0.55 v(xfinal.xref.pg)=0.75 v(xfinal.xref.r)=0.065 v(xfinal.xref.a2)=0.71 v(xfinal.xref.x2)=0.17 v(xfinal.xref.raw)=0.75 v(xfinal.xref.s)=0

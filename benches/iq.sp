@@ -7,7 +7,7 @@ cload vout 0 200p $ the core's own decoupling
 vtref tref 0 1.2
 
 * no load, trim clock stopped low, unprogrammed part
-xdut vin 0 vout tref 0 vin 0 0 0 code4 code3 code2 code1 code0 done diotra
+xdut vin 0 vout tref 0 vin 0 0 0 0 code4 code3 code2 code1 code0 done diotra
 
 .save v(vout) i(vin)
 .tran 100n 200u

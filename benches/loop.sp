@@ -12,14 +12,15 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * the analog core of diotra, wired as in diotra_analog, with the loop broken at the amplifier input
-xref vin 0 vref ibn ref
-xea vin 0 fbx vref gate vout ibn isns ea
-xpass vin 0 gate vout dtop dbot isns pass
+xref vin 0 vref vret ibn ref
+xea vin 0 fbx vref vret gate vout ibn isns lo ea
+xpass vin 0 gate vout dtop dbot isns lo pass
 xladder vin 0 dtop dbot fb hi lo lo lo lo hi ladder
 xcomp vin 0 vout tref tclk dec comparator
 cw_gate gate 0 200f $ estimated wire load, as in diotra_analog
 cw_fb fb 0 30f $ estimated wire load, as in diotra_analog
 cw_vref vref 0 50f $ estimated wire load, as in diotra_analog
+cw_vret vret 0 50f $ estimated wire load, as in diotra_analog
 cw_vout vout 0 300f $ estimated wire load, as in diotra_analog
 
 

@@ -93,6 +93,20 @@ def release_peak(time, value, release):
     return float(np.max(value[after]) - np.mean(value[final]))
 
 
+def peak_above(time, value, start, final):
+    """Highest value after start, above a final value taken from elsewhere, in volts (0 if never above)."""
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return max(float(np.max(value[time >= start])) - final, 0.0)
+
+
+def lowest(time, value, first, last):
+    """Lowest value between two instants, in volts."""
+    if first < time[0] or last > time[-1] or last <= first:
+        raise MeasureError(f"the window {first:g} to {last:g} s does not lie inside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.min(value[(time >= first) & (time <= last)]))
+
+
 def phase_margin(frequency, gain):
     """Phase margin and unity-gain frequency of a loop gain given as complex values.
 
@@ -160,6 +174,8 @@ def main(argv=None):
     drop.add_argument("table")
     drop.add_argument("--step", type=float, required=True)
     drop.add_argument("--window", type=float, required=True)
+    drop.add_argument("--require", nargs=3, action="append", default=[], metavar=("TABLE", "LOW", "HIGH"),
+                      help="a DC value or flag that must lie in its window")
     drop.add_argument("--name", required=True)
 
     rise = verbs.add_parser("overshoot", help="overshoot in mV")
@@ -172,6 +188,23 @@ def main(argv=None):
     release.add_argument("table")
     release.add_argument("--release", type=float, required=True)
     release.add_argument("--name", required=True)
+
+    peak = verbs.add_parser("peak", help="highest value above a DC final value in mV")
+    peak.add_argument("table")
+    peak.add_argument("--start", type=float, required=True)
+    peak.add_argument("--final-table", required=True)
+    peak.add_argument("--window", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
+    peak.add_argument("--require", nargs=3, action="append", default=[], metavar=("TABLE", "LOW", "HIGH"),
+                      help="a DC value or flag that must lie in its window")
+    peak.add_argument("--name", required=True)
+
+    floor = verbs.add_parser("lowest", help="lowest value in a window in V")
+    floor.add_argument("table")
+    floor.add_argument("--from", dest="first", type=float, required=True)
+    floor.add_argument("--to", dest="last", type=float, required=True)
+    floor.add_argument("--require", nargs=3, action="append", default=[], metavar=("TABLE", "LOW", "HIGH"),
+                       help="a DC value or flag that must lie in its window")
+    floor.add_argument("--name", required=True)
 
     loop = verbs.add_parser("loop", help="phase margin and unity-gain frequency")
     loop.add_argument("table")
@@ -186,11 +219,11 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        for table, low, high in getattr(arguments, "require", []):
+            read_final(table, float(low), float(high))
         if arguments.verb == "settle":
             time, value = read_table(arguments.table, [0, 1])
             final = read_final(arguments.final_table, *arguments.window)
-            for table, low, high in arguments.require:
-                read_final(table, float(low), float(high))
             seconds = settle_time(time, value, arguments.start, final, arguments.tolerance)
             if seconds is None:
                 print(f"note: {arguments.name} never settled within {arguments.tolerance:.1%} of {final:.4f} V")
@@ -205,6 +238,13 @@ def main(argv=None):
         elif arguments.verb == "release":
             time, value = read_table(arguments.table, [0, 1])
             print(f"{arguments.name} = {release_peak(time, value, arguments.release) * 1e3:.3f}")
+        elif arguments.verb == "peak":
+            time, value = read_table(arguments.table, [0, 1])
+            final = read_final(arguments.final_table, *arguments.window)
+            print(f"{arguments.name} = {peak_above(time, value, arguments.start, final) * 1e3:.3f}")
+        elif arguments.verb == "lowest":
+            time, value = read_table(arguments.table, [0, 1])
+            print(f"{arguments.name} = {lowest(time, value, arguments.first, arguments.last):.5f}")
         elif arguments.verb == "loop":
             frequency, real, imaginary = read_table(arguments.table, [0, 1, 2])
             margin, crossing = phase_margin(frequency, real + 1j * imaginary)

@@ -58,15 +58,15 @@ iload vout 0 1m
 cload vout 0 200p
 
 * reference for the amplifier's bias, its own output left on its divider
-xref vin 0 vref_cell ibn ref
+xref vin 0 vref_cell vret_cell ibn ref
 
 * VREF from a source through the reference's output resistance
 vref vref_source 0 {level:.6f}
 rref vref_source vref {VREF_SOURCE_RESISTANCE}
 
 * amplifier, pass device and ladder at the reset code with HALF high
-xea vin 0 fb vref gate vout ibn isns ea
-xpass vin 0 gate vout dtop dbot isns pass
+xea vin 0 fb vref vret_cell gate vout ibn isns 0 ea
+xpass vin 0 gate vout dtop dbot isns 0 pass
 {ladder}
 cw_gate gate 0 200f
 cw_fb fb 0 30f
@@ -79,7 +79,7 @@ def reference_deck(head):
     return f"""* reference over temperature
 {head}
 vin vin 0 {{vdd}}
-xref vin 0 vref ibn ref
+xref vin 0 vref vret ibn ref
 
 * load ibn with the amplifier's bias diode and vref with its input gate
 xbias ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,7 +114,7 @@ vin vin 0 {{vdd}}
 * VOUT from a source through 10 ohm, pass device held off
 vout_source vout_source 0 1.2
 rout vout_source vout 10
-xpass vin 0 vin vout dtop dbot isns pass
+xpass vin 0 vin vout dtop dbot isns 0 pass
 xsense isns isns 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xladder vin 0 dtop dbot fb bit5 bit4 bit3 bit2 bit1 bit0 ladder
 cw_fb fb 0 30f
@@ -202,7 +202,7 @@ cload vout 0 200p
 vtref tref_source 0 1.2
 rtref tref_source tref 1k
 vclk tclk 0 0
-xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin diotra_analog
+xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin 0 diotra_analog
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ vclk tclk 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-xdut vin 0 vout tref tclk dec hi lo lo lo lo hi diotra_analog
+xdut vin 0 vout tref tclk dec hi lo lo lo lo hi lo diotra_analog
 
 
 .control

@@ -4,7 +4,7 @@ Reference cell start-up on fast and slow supply ramps
 .include $ROOT/cells/ref.spice
 
 vsup vin 0 pwl(0 {held*vdd} {tramp} {vdd})
-xref vin 0 vref ibn ref
+xref vin 0 vref vret ibn ref
 
 * Error amplifier bias diode on ibn
 xload ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ amplifier bias diode

@@ -8,7 +8,7 @@ iload vout 0 1m
 cload vout 0 200p $ the core's own decoupling
 vtref tref 0 1.2
 vclk tclk 0 0
-xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin diotra_analog
+xdut vin 0 vout tref tclk dec vin 0 0 0 0 vin 0 diotra_analog
 
 
 * running state for the DC solution

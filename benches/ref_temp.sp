@@ -3,7 +3,7 @@ Reference temperature sweep and supply rejection
 .include $ROOT/cells/ref.spice
 
 vsup vin 0 dc {vdd} ac 1
-xref vin 0 vref ibn ref
+xref vin 0 vref vret ibn ref
 
 * Error amplifier bias diode on ibn
 vibn ibnload ibn 0

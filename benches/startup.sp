@@ -9,14 +9,14 @@ cload vout 0 200p $ the core's own decoupling
 vtref tref 0 1.2
 
 * unprogrammed part, trim clock stopped, so it starts on the reset code
-xdut vin 0 vout tref 0 vin 0 0 0 code4 code3 code2 code1 code0 done diotra
+xdut vin 0 vout tref 0 vin 0 0 0 0 code4 code3 code2 code1 code0 done diotra
 
 * The final values come from a DC solution of the same analog core at full supply with
 * the reset code forced on the ladder, not from the latches of the read path.
 vfinal vfinal 0 {vdd}
 rload_final vout_final 0 120
 cload_final vout_final 0 200p
-xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 0 0 vfinal diotra_analog
+xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 0 0 vfinal 0 diotra_analog
 
 * running state for the DC solution
 .nodeset v(vout_final)=1.2 v(xfinal.vref)=0.6 v(xfinal.xref.ng)=0.55 v(xfinal.xref.pg)=0.75 v(xfinal.xref.r)=0.065 v(xfinal.xref.a2)=0.71 v(xfinal.xref.x2)=0.17 v(xfinal.xref.raw)=0.75 v(xfinal.xref.s)=0

@@ -44,7 +44,7 @@ def deck_head(header, netlist, folder):
 def simulate(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    print(f"tempco: running {name}", flush=True)
+    print(f"{Path(sys.argv[0]).stem}: running {name}", flush=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -78,7 +78,7 @@ iload vout 0 1m
 cload vout 0 200p
 vtref tref 0 1.2
 vclk tclk 0 0
-xdut vin 0 vout tref tclk dec {bits} vin diotra_analog
+xdut vin 0 vout tref tclk dec {bits} vin 0 diotra_analog
 .control
 dc temp -40 85 5
 wrdata sweep_{name}.txt v(vout)

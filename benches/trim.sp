@@ -26,7 +26,7 @@ vtrim trim_src 0 pwl(0 0 23u 0 23.01u {vdd})
 rtrim trim_src trim 1k
 
 * unprogrammed part, program and margin pins low
-xdut vin 0 vout tref tclk rst_n trim 0 0 code4 code3 code2 code1 code0 done diotra
+xdut vin 0 vout tref tclk rst_n trim 0 0 0 code4 code3 code2 code1 code0 done diotra
 
 .csparam vdd_cs={vdd}
 .save v(vout) v(tref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -1,10 +1,23 @@
 * LDO error amplifier
 
-.subckt ea vin vss inp inn out vout ibn isns
+.subckt ea vin vss inp inn inr out vout ibn isns reti
+
+* retention select
+xmri1 retb reti vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter, no current once settled
+xmri2 retb reti vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference node, read by the input pair and the start-up detector alike
+xmswn vr retb inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VREF in the normal mode, low Vt for drive at 0.6 V and ss_cold
+xmswr vr reti inr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VRET in retention
+* The capacitor and the taps' 360 to 540 kohm make a time constant of about 1 us, so the
+* reference moves between modes slowly enough for the loop to follow it at light load.
+xcvr vr vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * fixed bias from the reference
 xmpb ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 1 uA PTAT sink of the reference
-xmpf nfix ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy
+xmpf nfix ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA copy, kept in retention
+xmpfn nfn ibn vin vin sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 uA more in the normal mode
+xmpfs nfix reti nfn vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in retention
 xmnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet reference for clamp and small sinks
 
 * adaptive bias
@@ -13,7 +26,8 @@ xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.6 p
 xmnc pa nfix adp vss sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.8 as=16.8 pd=117 ps=117 $ clamp at 29 times the 1 uA reference
 xmpa pa pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ diode, up to 29 uA
 xmpa2 nsum pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ adaptive part into the sum
-xmpf2 nsum ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed 1 uA into the sum
+xmpf2 nfs ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed 1 uA into the sum
+xmpf2s nsum reti nfs vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in retention, where the adaptive part alone sets the tail
 xmnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It from 1 to 30 uA, moderate inversion at the top
 
 * tail bias
@@ -33,7 +47,7 @@ xmppb2 pcm pcas vin vin sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 
 * input pair
 xmtail tail ptail vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ It
 xmi1 nf1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ low Vt with its well on its source, input near 0.6 V at 1.62 V and ss_cold
-xmi2 nf2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 um2 for about 1 mV of offset
+xmi2 nf2 vr tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 20 um2 for about 1 mV of offset
 
 * folding sinks and nfet cascodes
 xmsk1 nf1 nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It each side
@@ -54,9 +68,10 @@ xcc3 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcc4 out vout sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * start-up pull-down
-xmsut sut ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
+xmsut sus ibn vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
+xmsus sut reti sus vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in retention
 xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fb side, trips 50 mV below vref
-xmsb vss inn sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a ninth at balance
+xmsb vss vr sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a ninth at balance
 xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 0.2 uA threshold trips about 50 mV below vref, same L as its reference so the ratio holds cold
 xmsc sud vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ holds the detector off once VOUT is above an nfet threshold, so a load dip never fires it
 xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low at start-up
@@ -65,13 +80,25 @@ xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmfp out nfix fps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common gate, conducts the coupled current of a falling VOUT
 xmfs fps nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.76 uA at tt, so the common gate device answers a falling VOUT within the first 100 ns
 xmfx nf1 nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sink on the folded node, so the mirror rather than an input offset supplies the bias of xmfp
-xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ two units of 2 pF coupling from VOUT
+* Ten units of 2 pF couple VOUT in both modes. Eight of them are sized for the retention
+* step, and switching them in with reti kicked the pass gate at every entry.
+xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 20 pF in all
 xcf2 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf3 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf4 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf5 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf6 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf7 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf8 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf9 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcf10 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * hold the gate at VIN until the bias is up
-xmbh bhi ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA once the reference runs
+xmbh bhs ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA once the reference runs
+xmbhs bhi reti bhs vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in retention
 xmbl1 bhi bhi bhm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ weak diode stack lifts bhi to about 1.2 V on 1 uA, and discharges it to 0 V without bias
 xmbl2 bhm bhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ two short devices, because one 20 um device left ngspice a singular matrix at zero supply
-xmpu out bhi vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ pulls the pass gate to VIN while bhi is low
+xmpu out bhi pus vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ pulls the pass gate to VIN while bhi is low
+xmpus pus reti vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cut in retention, where bhi is let down
 
 .ends ea

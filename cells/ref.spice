@@ -1,6 +1,6 @@
 * Subthreshold MOS voltage reference
 
-.subckt ref vin vss vref ibn
+.subckt ref vin vss vref vret ibn
 
 * Set the core current with a beta multiplier
 * Every pmos cascode takes its gate from x2, which is lowest at -40 C where the pmos need the most headroom.
@@ -82,8 +82,8 @@ xr1b u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15
 xr1c u2 vref vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
 xr2a vref t1 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
 xr2b t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
-xr2c t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
-xr2d t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
+xr2c t2 vret vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, nine units below vret set 0.75 VREF for retention
+xr2d vret t4 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
 xr2e t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
 xr2f t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V
 xr2g t6 t7 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, 3 over 15 sets 0.6 V

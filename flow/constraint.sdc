@@ -19,11 +19,11 @@ set_load 0.02 [all_outputs]
 # Port budgets
 # Every register acts on the falling edge of TCLK, half a period after the rising edge
 # that the budgets count from. The comparator decides on the rising edge and holds DEC
-# until the next one, so DEC gets a quarter period to settle. TRIM, PGM and RST_N have
-# no fixed phase to TCLK and get the same window. An edge outside it is taken one clock
-# later by the TRIM or PGM register or by the reset synchronisers.
+# until the next one, so DEC gets a quarter period to settle. TRIM, PGM, RET and RST_N
+# have no fixed phase to TCLK and get the same window. An edge outside it is taken one
+# clock later by the TRIM, PGM or RET registers or by the reset synchronisers.
 set outside [at_mean_arrival tclk]
-set inputs [get_ports {above trim pgm rst_n}]
+set inputs [get_ports {above trim pgm ret rst_n}]
 set_input_delay {*}$outside -max [expr {0.25 * $period}] $inputs
 set_input_delay {*}$outside -min 0 $inputs
 
@@ -42,3 +42,9 @@ set_output_delay {*}$outside -min 0 $outputs
 set static [get_ports {fuse[*] rdone pok}]
 set_input_delay {*}$outside 0 $static
 set_false_path -from $static
+
+# Retention output
+# reti follows RET through gates and switches analog modes over microseconds, so every path to it is false.
+set retention [get_ports reti]
+set_output_delay {*}$outside 0 $retention
+set_false_path -to $retention

@@ -63,8 +63,8 @@ RES = {
     "xr1c": (0.35, 150, 1, "u2", "vref"),
     "xr2a": (0.35, 150, 1, "vref", "t1"),
     "xr2b": (0.35, 150, 1, "t1", "t2"),
-    "xr2c": (0.35, 150, 1, "t2", "t3"),
-    "xr2d": (0.35, 150, 1, "t3", "t4"),
+    "xr2c": (0.35, 150, 1, "t2", "vret"),
+    "xr2d": (0.35, 150, 1, "vret", "t4"),
     "xr2e": (0.35, 150, 1, "t4", "t5"),
     "xr2f": (0.35, 150, 1, "t5", "t6"),
     "xr2g": (0.35, 150, 1, "t6", "t7"),
@@ -115,11 +115,11 @@ BLOCKS = [
     ]),
 ]
 
-PORTS = ["vin", "vss", "vref", "ibn"]
+PORTS = ["vin", "vss", "vref", "vret", "ibn"]
 PROBED = ["ng", "pg", "r", "a2", "x2", "raw", "s"]
 
 # Track order in every channel
-ORDER = ["vss", "vin", "ng", "pg", "x2", "a2", "r", "raw", "s", "d2", "db", "ibn", "vref"]
+ORDER = ["vss", "vin", "ng", "pg", "x2", "a2", "r", "raw", "s", "d2", "db", "ibn", "vref", "vret"]
 
 RAIL = {"p": "vss", "n": "vin"}
 STRIP_GAP = 0.4

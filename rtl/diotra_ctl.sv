@@ -9,12 +9,14 @@ module diotra_ctl (
     input  logic       rdone,
     input  logic       trim,
     input  logic       pgm,
+    input  logic       ret,
     input  logic       above,
     input  logic [5:0] fuse,
     output logic [4:0] code,
     output logic       half,
     output logic       done,
-    output logic [5:0] pg
+    output logic [5:0] pg,
+    output logic       reti
 );
 
     // Combined reset
@@ -76,15 +78,20 @@ module diotra_ctl (
     assign code  = fused ? fuse[4:0] : search_code;
     assign half  = search_half;
 
-    // Single copy of PGM
-    // It resets high like the TRIM copy, so a PGM held high through reset is ignored.
+    // Single copies of PGM and RET
+    // They reset high like the TRIM copy, so a PGM held high through reset is ignored.
+    // RET is taken on the same edge as PGM, so a PGM edge seen with RET high is lost.
     logic pgm_registered;
+    logic ret_registered;
 
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             pgm_registered <= 1'b1;
-        else
+            ret_registered <= 1'b1;
+        end else begin
             pgm_registered <= pgm;
+            ret_registered <= ret;
+        end
     end
 
     // Program walk
@@ -97,7 +104,7 @@ module diotra_ctl (
     logic       request;
 
     assign walking = |walk;
-    assign request = pgm_registered & !pgm_previous & done & !walking;
+    assign request = pgm_registered & !pgm_previous & !ret_registered & done & !walking;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -129,16 +136,46 @@ module diotra_ctl (
     // TRIM is held off the search from the request until it is seen low after the
     // walk, so the code never moves under a walk and a TRIM edge during one is dropped,
     // not deferred. The request itself gates TRIM, so that no search can begin after
-    // the idle clock of the walk.
+    // the idle clock of the walk. RET gates TRIM ahead of the TRIM copy in trim_sar,
+    // which samples both on the same edge, and TRIM seen with RET high locks it
+    // until it falls, so a falling RET never starts a search.
     logic trim_locked;
 
-    assign search_start = trim & !trim_locked & !request;
+    assign search_start = trim & !ret & !trim_locked & !request;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n)
             trim_locked <= 1'b0;
         else
-            trim_locked <= request | (trim_locked & (walking | trim));
+            trim_locked <= request | (trim & ret) | (trim_locked & (walking | trim));
     end
+
+    // Search armed
+    // The copy and its edge detector repeat those inside trim_sar, which lowers HALF
+    // one clock after it takes TRIM. search_armed covers that clock, so a RET rising
+    // in it does not reach reti just before the first trial.
+    logic start_copy;
+    logic search_armed;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_copy   <= 1'b1;
+            search_armed <= 1'b0;
+        end else begin
+            start_copy   <= search_start;
+            search_armed <= search_start & !start_copy;
+        end
+    end
+
+    // Retention out
+    // RET reaches reti through gates only, so reti follows it with TCLK stopped and
+    // the registers in reset. pok is gated in as well, so a brown-out ends retention
+    // before the read path clears rdone. reti can glitch for a gate delay where one
+    // hold-off term hands over to the next on a TCLK edge, which happens only with RET
+    // high and TCLK running, on the tester.
+    logic busy;
+
+    assign busy = !search_half | search_armed | request | walking;
+    assign reti = ret & pok & rdone & !busy;
 
 endmodule

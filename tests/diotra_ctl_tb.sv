@@ -13,12 +13,14 @@ module diotra_ctl_tb;
     logic       rdone = 1'b0;
     logic       trim = 1'b0;
     logic       pgm = 1'b0;
+    logic       ret = 1'b0;
     logic       above = 1'b0;
     logic [5:0] fuse = 6'b110101;
     logic [4:0] code;
     logic       half;
     logic       done;
     logic [5:0] pg;
+    logic       reti;
 
     int crossing = 0;
     int failures = 0;
@@ -30,6 +32,10 @@ module diotra_ctl_tb;
     logic [5:0] reset_fuses[] = '{6'b100000, 6'b111111, 6'b101001, 6'b110110};
     logic [4:0] walk_codes[] = '{5'b00000, 5'b10110, 5'b11111, 5'b01001, 5'b00001, 5'b10000};
 
+    // Falling edges of a search and of a walk after which RET rises
+    int search_ret_edges[] = '{1, 2, 6};
+    int walk_ret_edges[] = '{1, 2, 5};
+
     diotra_ctl dut (
         .clk(clk),
         .rst_n(rst_n),
@@ -37,12 +43,14 @@ module diotra_ctl_tb;
         .rdone(rdone),
         .trim(trim),
         .pgm(pgm),
+        .ret(ret),
         .above(above),
         .fuse(fuse),
         .code(code),
         .half(half),
         .done(done),
-        .pg(pg)
+        .pg(pg),
+        .reti(reti)
     );
 
     // Run TCLK only once the test starts it, as in the field where it is stopped
@@ -96,11 +104,11 @@ module diotra_ctl_tb;
     endfunction
 
     task automatic report_outputs(input string kind, input string what);
-        $display("FAIL %0t: %s%s (code=%b half=%b done=%b pg=%b)", $realtime, what, kind, code, half, done, pg);
+        $display("FAIL %0t: %s%s (code=%b half=%b done=%b pg=%b reti=%b)", $realtime, what, kind, code, half, done, pg, reti);
     endtask
 
     task automatic check(input logic condition, input string what);
-        if (^{code, half, done, pg} === 1'bx) begin
+        if (^{code, half, done, pg, reti} === 1'bx) begin
             failures++;
             report_outputs(", outputs unknown", what);
         end else if (condition !== 1'b1) begin
@@ -110,7 +118,7 @@ module diotra_ctl_tb;
     endtask
 
     task automatic check_known(input string what);
-        if (^{code, half, done, pg} === 1'bx) begin
+        if (^{code, half, done, pg, reti} === 1'bx) begin
             unknown_outputs++;
             report_outputs(", outputs unknown", what);
         end
@@ -119,6 +127,42 @@ module diotra_ctl_tb;
     task automatic check_reset_state(input string what);
         check_known(what);
         check(code == fused_or_reset_code() && half == 1'b1 && done == 1'b0 && pg == 6'b000000, what);
+    endtask
+
+    task automatic check_reti(input logic expected, input string what);
+        check_known(what);
+        check(reti == expected, $sformatf("%s: reti %b expected", what, expected));
+    endtask
+
+    // Watch falling edges with the search and the walk idle and reti at a fixed level
+    task automatic hold_retention(input int edges, input logic [4:0] value, input logic reti_value, input string what);
+        int pulses_before;
+        pulses_before = pulses;
+        for (int k = 1; k <= edges; k++) begin
+            @(negedge clk);
+            #1;
+            check_known(what);
+            check(pg == 6'b000000 && code == value && half == 1'b1 && done == 1'b1 && reti == reti_value,
+                  $sformatf("%s: idle with reti %b on falling edge %0d", what, reti_value, k));
+        end
+        check(pulses == pulses_before, {what, ": no program pulse"});
+    endtask
+
+    // Raise RET a quarter period after falling edge ret_edge of a search or walk that ends
+    // on falling edge last_edge, and check that reti stays low until that edge and then follows RET.
+    // Edge 1 is the first falling edge after the next rising edge, as in search and burn.
+    task automatic watch_reti(input int ret_edge, input int last_edge, input string what);
+        @(posedge clk);
+        repeat (ret_edge) @(negedge clk);
+        #(HALF_PERIOD / 2);
+        ret = 1'b1;
+        #1;
+        check_reti(1'b0, $sformatf("%s: RET rises after edge %0d", what, ret_edge));
+        for (int edges = ret_edge + 1; edges <= last_edge; edges++) begin
+            @(negedge clk);
+            #1;
+            check_reti(edges == last_edge, $sformatf("%s: edge %0d", what, edges));
+        end
     endtask
 
     // Pulse RST_N between clock edges and wait out the synchroniser
@@ -274,6 +318,37 @@ module diotra_ctl_tb;
         check_reset_state("field with TCLK stopped");
         check(code == 5'b01101, "field applies the fused code 01101");
 
+        // Follow RET with TCLK stopped and the registers in reset
+        $display("retention with TCLK stopped, registers in reset");
+        ret = 1'b1;
+        #1;
+        check_reti(1'b1, "RET rises in the field");
+        ret = 1'b0;
+        #1;
+        check_reti(1'b0, "RET falls in the field");
+        ret = 1'b1;
+        #1;
+        check_reti(1'b1, "RET rises again in the field");
+
+        // Brown out with RET high, pok first and rdone after it as the read path clears it
+        pok = 1'b0;
+        #1;
+        check_reti(1'b0, "pok falls with RET high");
+        rdone = 1'b0;
+        #1000;
+        pok = 1'b1;
+        #1000;
+        check_reti(1'b0, "RET high before the read ends");
+        check_reset_state("RET high before the read ends");
+        rdone = 1'b1;
+        #1;
+        check_reti(1'b1, "read ends with RET high");
+        check_reset_state("read ends with RET high");
+        check(code == 5'b01101, "fused code 01101 kept through retention");
+        ret = 1'b0;
+        #1;
+        check_reti(1'b0, "RET falls after the brown-out");
+
         // Start TCLK and leave reset through the synchroniser
         $display("TCLK started");
         clock_running = 1'b1;
@@ -421,12 +496,117 @@ module diotra_ctl_tb;
             check(pulses == pulses_before, {what, ": no program pulse"});
         end
 
+        // RET high at a TRIM edge drops the edge, also once RET falls
+        $display("TRIM with RET high");
+        @(posedge clk);
+        ret = 1'b1;
+        #1;
+        check_reti(1'b1, "RET rises after DONE");
+        @(posedge clk);
+        trim = 1'b1;
+        hold_retention(10, 5'b10101, 1'b1, "TRIM with RET high");
+        @(posedge clk);
+        ret = 1'b0;
+        hold_retention(10, 5'b10101, 1'b0, "RET fell with TRIM high");
+        @(posedge clk);
+        trim = 1'b0;
+        repeat (2) @(negedge clk);
+        search(11, "search after TRIM fell");
+
+        // RET high at a PGM edge drops the edge, also once RET falls
+        $display("PGM with RET high");
+        @(posedge clk);
+        ret = 1'b1;
+        @(posedge clk);
+        pgm = 1'b1;
+        hold_retention(12, 5'b01011, 1'b1, "PGM with RET high");
+        @(posedge clk);
+        ret = 1'b0;
+        hold_retention(12, 5'b01011, 1'b0, "RET fell with PGM high");
+        @(posedge clk);
+        pgm = 1'b0;
+        repeat (2) @(negedge clk);
+        burn(5'b01011, 2, 0, "walk after PGM fell");
+
+        // RET rising in the armed clock, the first trial and the last one
+        // The search ends on its seventh falling edge.
+        $display("RET rising during a search");
+        foreach (search_ret_edges[i]) begin
+            int ret_edge;
+            string what;
+            ret_edge = search_ret_edges[i];
+            what = $sformatf("search of %0d with RET rising after edge %0d", 25 - ret_edge, ret_edge);
+            fork
+                search(25 - ret_edge, what);
+                watch_reti(ret_edge, 7, what);
+            join
+            @(posedge clk);
+            ret = 1'b0;
+            #1;
+            check_reti(1'b0, {what, ": RET falls"});
+        end
+
+        // RET pulse during a search with TRIM held high, which must not restart it
+        $display("RET pulse during a search with TRIM high");
+        crossing = 4;
+        @(posedge clk);
+        trim = 1'b1;
+        for (int edges = 1; edges <= 7; edges++) begin
+            @(negedge clk);
+            #1;
+            if (edges < 7)
+                check_reti(1'b0, $sformatf("RET pulse in a search: reti low on edge %0d", edges));
+            #(HALF_PERIOD / 2);
+            if (edges == 3)
+                ret = 1'b1;
+            if (edges == 5)
+                ret = 1'b0;
+        end
+        check(done == 1'b1 && half == 1'b1 && code == 5'b00100, "RET pulse in a search: code 00100 at DONE");
+        hold_still(6, 5'b00100, 1'b1, "RET pulse in a search: no second search");
+        check(half == 1'b1, "RET pulse in a search: HALF high");
+        @(posedge clk);
+        trim = 1'b0;
+        repeat (2) @(negedge clk);
+
+        // RET rising in the request clock, the idle clock and a burn
+        // The walk ends on its ninth falling edge.
+        $display("RET rising during a walk");
+        foreach (walk_ret_edges[i]) begin
+            int ret_edge;
+            string what;
+            ret_edge = walk_ret_edges[i];
+            what = $sformatf("walk of 00100 with RET rising after edge %0d", ret_edge);
+            fork
+                burn(5'b00100, 2, 0, what);
+                watch_reti(ret_edge, 9, what);
+            join
+            @(posedge clk);
+            ret = 1'b0;
+            #1;
+            check_reti(1'b0, {what, ": RET falls"});
+        end
+
+        // Follow RET with TCLK stopped and the registers out of reset
+        $display("retention with TCLK stopped after a search");
+        clock_running = 1'b0;
+        #10000;
+        ret = 1'b1;
+        #1;
+        check_reti(1'b1, "RET rises with TCLK stopped");
+        ret = 1'b0;
+        #1;
+        check_reti(1'b0, "RET falls with TCLK stopped");
+        ret = 1'b1;
+        #1;
+        check_reti(1'b1, "RET rises again with TCLK stopped");
+
         // End in reset with the clock stopped
         $display("reset with TCLK stopped");
-        clock_running = 1'b0;
         pok = 1'b0;
         #1;
         check_reset_state("pok low at the end");
+        check_reti(1'b0, "pok falls with RET high and TCLK stopped");
         fuse = 6'b111001;
         #1;
         check_reset_state("fused code at the end");

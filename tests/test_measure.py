@@ -190,6 +190,75 @@ def test_overshoot_cli_fails_on_a_missing_or_garbled_table(tmp_path, command):
         assert measure.main([command[0], str(table), *command[1:], "--name", "x"]) == 1
 
 
+# peak above a DC value, and lowest value in a window
+
+def test_peak_above_a_final_value_from_elsewhere():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 0.9 + 0.3 * (time > 70e-6) + bump(time, 72e-6, 0.025) + bump(time, 40e-6, 0.2)
+    assert measure.peak_above(time, value, 70e-6, 1.2) == pytest.approx(0.025, rel=1e-3)
+
+
+def test_peak_above_picks_the_higher_of_two_rises_in_either_order():
+    time = np.linspace(0, 100e-6, 100001)
+    first = 1.2 + bump(time, 72e-6, 0.01) + bump(time, 80e-6, 0.03)
+    second = 1.2 + bump(time, 72e-6, 0.03) + bump(time, 80e-6, 0.01)
+    assert measure.peak_above(time, first, 70e-6, 1.2) == pytest.approx(0.03, rel=1e-3)
+    assert measure.peak_above(time, second, 70e-6, 1.2) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_peak_above_is_zero_for_an_output_that_stays_below():
+    time = np.linspace(0, 100e-6, 1001)
+    assert measure.peak_above(time, 1.1 + 0 * time, 70e-6, 1.2) == 0.0
+
+
+def test_lowest_of_a_known_dip_in_its_window():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.2 - 0.3 * ((time > 30e-6) & (time < 70e-6)) - bump(time, 31e-6, 0.04) - bump(time, 10e-6, 0.5)
+    assert measure.lowest(time, value, 30e-6, 70e-6) == pytest.approx(0.86, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(30e-6, 120e-6), (-1e-6, 10e-6), (50e-6, 40e-6)])
+def test_lowest_needs_its_window_inside_the_run(window):
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest(time, np.ones_like(time), *window)
+
+
+def test_peak_and_lowest_cli(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 50001)
+    value = 1.2 - 0.3 * ((time > 30e-6) & (time < 70e-6)) + bump(time, 75e-6, 0.021)
+    table = write(tmp_path / "vout.txt", zip(time, value))
+    final = write(tmp_path / "final.txt", [(0, 1.2)])
+    assert measure.main(["peak", str(table), "--start", "70e-6", "--final-table", str(final),
+                         "--window", "1.08", "1.32", "--name", "overshoot_mv"]) == 0
+    assert measure.main(["lowest", str(table), "--from", "30e-6", "--to", "70e-6", "--name", "entry_min_v"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert float(lines[0].split("=")[1]) == pytest.approx(21.0, abs=0.1)
+    assert float(lines[1].split("=")[1]) == pytest.approx(0.9, abs=1e-4)
+
+
+def test_undershoot_cli_checks_each_required_flag(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    table = write(tmp_path / "vout.txt", zip(time, 0.9 + 0 * time))
+    entered = write(tmp_path / "entered.txt", [(0, 1)])
+    missed = write(tmp_path / "missed.txt", [(0, 0)])
+    command = ["undershoot", str(table), "--step", "60e-6", "--window", "20e-6", "--name", "x"]
+    assert measure.main(command + ["--require", str(entered), "0.5", "1.5"]) == 0
+    assert measure.main(command + ["--require", str(missed), "0.5", "1.5"]) == 1
+    assert measure.main(command + ["--require", str(tmp_path / "absent.txt"), "0.5", "1.5"]) == 1
+
+
+def test_peak_cli_fails_on_a_final_value_outside_its_window_or_a_garbled_table(tmp_path):
+    time = np.linspace(0, 100e-6, 101)
+    table = write(tmp_path / "vout.txt", zip(time, 1.2 + 0 * time))
+    dead = write(tmp_path / "dead.txt", [(0, 0.02)])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.2\n50e-6 nan-ish\n")
+    assert measure.main(["peak", str(table), "--start", "70e-6", "--final-table", str(dead),
+                         "--window", "1.08", "1.32", "--name", "x"]) == 1
+    assert measure.main(["lowest", str(garbled), "--from", "0", "--to", "50e-6", "--name", "x"]) == 1
+
+
 # phase margin
 
 def two_pole_loop(frequency, gain, first, second):
