@@ -9,9 +9,6 @@ xmri2 retb reti vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * reference node, read by the input pair and the start-up detector alike
 xmswn vr retb inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VREF in the normal mode, low Vt for drive at 0.6 V and ss_cold
 xmswr vr reti inr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VRET in retention
-* The capacitor and the taps' 360 to 540 kohm make a time constant of about 1 us, so the
-* reference moves between modes slowly enough for the loop to follow it at light load.
-xcvr vr vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * fixed bias from the reference
 xmpb ibn ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 1 uA PTAT sink of the reference
@@ -80,18 +77,8 @@ xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmfp out nfix fps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common gate, conducts the coupled current of a falling VOUT
 xmfs fps nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.76 uA at tt, so the common gate device answers a falling VOUT within the first 100 ns
 xmfx nf1 nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sink on the folded node, so the mirror rather than an input offset supplies the bias of xmfp
-* Ten units of 2 pF couple VOUT in both modes. Eight of them are sized for the retention
-* step, and switching them in with reti kicked the pass gate at every entry.
-xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 20 pF in all
+xcf1 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ two units of 2 pF coupling from VOUT
 xcf2 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf3 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf4 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf5 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf6 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf7 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf8 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf9 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcf10 vout fps sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * hold the gate at VIN until the bias is up
 xmbh bhs ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA once the reference runs
