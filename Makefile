@@ -77,9 +77,15 @@ test-measure:
 test-logic:
 	bash tests/run_trim_sar_tb.sh --require-pass
 
+# The drawn core's run goes alongside the whole circuit's, on two of the cores, and
+# its log is printed once both have ended.
 signoff: logic layout
-	signoff run $(CORE_CONFIG) -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	mkdir -p build
+	signoff run $(CORE_CONFIG) -j 2 > build/refcore.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); whole=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/refcore.log; \
+	test $$whole = 0 && test $$drawn = 0
 
 # model trim-yield record at every corner, outside CI
 YIELD_RUN := build/signoff/yield-model

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The trim clock runs until the search has ended, then stops low, and RET rises.
 CLOCK_STOP = 52e-6
 RET_RISE = 56e-6
-RUN_END = 90e-6
+RUN_END = 72e-6
 
 # Loads of the retention range
 LOADS = {"light": 1e-5, "full": 1e-3}

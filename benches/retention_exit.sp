@@ -9,8 +9,8 @@ iload vout 0 pwl(0 0 12u 0 13u 1m)
 cload vout 0 200p $ the core's own decoupling
 vtref tref 0 1.2
 
-* RET from the always-on domain through 1 kohm, high from 20 to 45 us
-vret ret_src 0 pwl(0 0 20u 0 20.01u {vdd} 45u {vdd} 45.01u 0)
+* RET from the always-on domain through 1 kohm, high from 16 to 30 us
+vret ret_src 0 pwl(0 0 16u 0 16.01u {vdd} 30u {vdd} 30.01u 0)
 rret ret_src ret 1k
 
 * trimmed part, trim clock stopped, RST_N high, program and margin pins low
@@ -32,15 +32,15 @@ xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 vfinal 0 vfinal 0 diotra_
 .control
 * The logic's simulation runs once in a session, so the final value is the DC
 * solution of the forced copy at time zero of the transient.
-tran 10n 70u
+tran 10n 45u
 wrdata vout.txt v(vout)
 wrdata mode.txt v(vout) v(xdut.reti) v(xdut.xcore.xea.sud)
 
 * retention level, and whether reti followed RET
-meas tran retention_v avg v(vout) from=43u to=45u
-meas tran reti_on find v(xdut.reti) at=44.9u
-meas tran reti_off find v(xdut.reti) at=69.9u
-meas tran detector_max max v(xdut.xcore.xea.sud) from=45u to=70u
+meas tran retention_v avg v(vout) from=28u to=30u
+meas tran reti_on find v(xdut.reti) at=29.9u
+meas tran reti_off find v(xdut.reti) at=44.9u
+meas tran detector_max max v(xdut.xcore.xea.sud) from=30u to=45u
 let half_vdd = 0.5 * vdd_cs
 let entered = (reti_on gt half_vdd) * (reti_off lt half_vdd)
 echo "entered = $&entered"

@@ -24,13 +24,13 @@ vin vin 0 pwl(0 0 10u {{vdd}})
 iload vout 0 pwl(0 0 12u 0 13u 10u)
 cload vout 0 200p
 vtref tref 0 1.2
-vret ret_src 0 pwl(0 0 30u 0 30.01u {{vdd}})
+vret ret_src 0 pwl(0 0 14u 0 14.01u {{vdd}})
 rret ret_src ret 1k
 xdut vin 0 vout tref 0 vin 0 0 0 ret code4 code3 code2 code1 code0 done f5 f4 f3 f2 f1 f0 diotra_body
 xlinks vin f5 f4 f3 f2 f1 f0 links_code18
 .save v(vout) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half) v(xdut.reti)
 .control
-tran 20n 45u
+tran 20n 20u
 let half_vdd = 0.5 * vdd_cs
 let last = length(v(vout)) - 1
 let code = 16*(v(code4)[last] gt half_vdd) + 8*(v(code3)[last] gt half_vdd) + 4*(v(code2)[last] gt half_vdd) + 2*(v(code1)[last] gt half_vdd) + (v(code0)[last] gt half_vdd)

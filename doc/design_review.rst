@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.2, R4.3, R4.7 and R4.8 come from a third reading, of the fuse read path, and their figures from the ``signoff sim`` runs that the design notes name. The other findings of that reading concern the retention mode, which is not built yet, and are not listed.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,38 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - minor
      - The walk blows the code's ones from bit 0 to bit 4, one TCLK period each, and the valid bit last. pok or RST_N falling clears PG at once.
      - ``tests/diotra_ctl_tb.sv``: walks of seven codes checked period by period, pok and RST_N cut after each walk edge, with no valid bit on a cut before the last edge.
+   * - R4.1
+     - With only the pair switched to VRET, the start-up detector would still compare FB with VREF, see FB 150 mV low in retention and pull the gate down, and the loop would settle near 1.10 V.
+     - serious
+     - reti switches the reference node ``vr`` of ``ea``, which the input pair and the detector both read, between VREF and VRET with two low-Vt nfet switches. In retention the detector's tail is also switched off.
+     - ``retention`` at every corner (output from -40 to 85 C at 0.01 and 1 mA), and ``retention_exit``, which prints the detector output ``sud`` after RET falls.
+   * - R4.4
+     - The 0.01 to 1 mA step in retention needs about 2 pC on the pass gate within the first microsecond, which the amplifier at retention bias cannot supply.
+     - serious
+     - Not fixed. The gate must swing about 260 mV, and a charge source that could deliver it needs about 1 uA of bias that the 20 uA budget does not have. Six attempts, among them more coupling switched in with reti, are recorded in the design notes, and the row stays open in ``signoff/pending`` with its figure.
+     - ``retention_step`` at every corner, listed as missed.
+   * - R4.5
+     - A search started with RET high decides its first bits while VOUT still rises from 0.9 V, ends several steps off, and the walk then blows that code.
+     - serious
+     - TRIM and PGM are sampled together with RET on the same falling edge. A TRIM or PGM edge seen with RET high is dropped, and a TRIM held high while RET falls starts no search. reti stays low while a search is armed or runs and while a walk is requested or runs.
+     - ``tests/diotra_ctl_tb.sv``: RET high at TRIM and at PGM, RET falling with TRIM still high, RET rising in the armed clock, during a search and during a walk.
+   * - R4.6
+     - On exit FB starts 150 mV below VREF, and a burst of the start-up pull-down would overshoot far beyond 1.236 V while the settling row still passed.
+     - moderate
+     - The detector is held off by ``xmsc`` whenever VOUT is above an nfet threshold, which 0.9 V is at every corner, and the exit bench prints the overshoot above the normal DC value.
+     - ``retention_exit`` at every corner (``overshoot_mv``, held to 36 mV).
+   * - R4.9
+     - The retention budget counted the reference at 4.4 uA while it draws more with its bias sink, and the sum exceeded 20 uA.
+     - minor
+     - The bleed, the fixed tail, the gate hold bias and the detector's tail are switched off in retention and ``nfix`` drops to a quarter. ``iq_parts`` gives the current of each block in both modes.
+     - ``retention_iq`` through the RET pin at tt, and ``iq_parts``.
+   * - R4.10
+     - The whole-circuit benches simulate the extracted ``ref``, so a ``ret_tap`` patch to the schematic alone would fail LVS instead of the retention row.
+     - minor
+     - ``vret`` is drawn and labelled in ``layout/ref.py``, and the planted fault moves the tap in the schematic and the layout script alike and rebuilds the drawing.
+     - Fault ``ret_tap`` in ``signoff/diotra.toml``, which must fail ``retention_high``.
+   * - R4.11
+     - The retention benches and their fault add more CPU time than planned.
+     - minor
+     - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each, and the CI time was measured again on a clean clone.
+     - CI wall time in the README.

@@ -190,3 +190,34 @@ The figures in this section come from `signoff sim` runs of the named bench on t
 
 
 The fuse benches were run at the same four crossings, outside `make crossings` and without the other benches, with `signoff sim benches/crossings.toml`. `fuse_startup` settled within 9.65 to 12.20 us with code 25 on the pins (run `crossings-fuse`, before the timer change of the read path). After that change `fuse_read` read every bit right, with the rising trip at 1.115 to 1.405 V, at least 65.9 mV of hysteresis, rd of 0.75 to 1.81 us, at most 0.195 mA through a link and at most 0.95 uA after the read (run `crossings-fuse2`, which also ran the three sign-off corners). The other benches were not run again at the crossings after the read path was added.
+
+## Retention mode
+
+The figures in this section come from scratch decks of the analog core on the schematic, with reti driven from a source and the ladder at the reset code (run names `rs_*` for the 0.01 to 1 mA step after an entry at 10 uA, `rx_*` for entry and exit at 1 mA), or from `signoff sim signoff/diotra.toml` runs of the named bench through the RET pin, on the extracted reference core, in the run folder named.
+
+- **Switched coupling kicked the gate at entry.** The first retention coupling was 8 or 16 pF switched onto the fast pull-down node `fps` with reti, its plate held at VSS in the normal mode. At entry the empty plate pulled `fps` down, the common-gate device pulled the pass gate down, and VOUT jumped up by about 50 mV before it fell towards 0.9 V (`rs_v4`, tt). A 12.8 pF extra Miller capacitor switched in the same way took VOUT to 1.67 V (`rs_v3`, tt). No switched capacitor was kept.
+- **Larger coupling held in both modes slowed light-load settling.** 20 pF on `fps` in both modes lowered the normal undershoot from 119.0 to 109.7 mV at tt and from 133.9 to 122.2 mV at ff_hot (run `n2`). But a rising VOUT lifts `fps`, the 0.76 uA sink takes five times longer to return it with 20 pF, and while `fps` is high the compensating sink on `nf1` unbalances the amplifier. With 10 uA of load the normal output then sat at 1.147 V instead of about 1.21 V from 15 to 20 us after the start of the supply ramp, and the retention entry dipped to 0.859 V at tt (`retention_step`, run `rt4`). `startup` rose from 13.2 to 16.3 us at ss_cold. The coupling went back to 4 pF, and `startup` measured 11.3 and 13.2 us at tt and ss_cold again (run `var2/s1`).
+- **Capacitor on the reference node.** 2 pF on `vr`, meant to slow the change of reference between modes, loaded VREF through the closed switch, and `ref_start` rose from 2.3 to 4.1 us at tt and from 3.6 to 5.6 us at ss_cold (run `n2`). It also slowed `startup` at ss_cold to 16.3 us (run `var1/s1`). Without it, entry and exit at 1 mA showed no overshoot and no dip below the retention level at tt, ss_cold and ff_hot (`rx_nc`), so it was removed.
+- **Narrow copy carried twice its share.** The 0.25 uA copy that biases `nfix` in retention was first 1/2 um against the 4/2 um diode and carried 0.5 uA, because narrow pfets carry more per micron here. It is 2/4 um.
+- **Retention iq.** With the bleed, the fixed tail current, the gate hold bias and the start-up detector's tail switched off, and `nfix` at a quarter, the IP draws 18.69 uA in retention at tt (`retention_iq`, run `rt1`). The amplifier and its bias take 5.5 uA of that, above the plan's 4 uA, because the adaptive tail and its bias branches still draw about 4.4 times the tail current.
+
+### Undershoot in retention
+
+The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current rises from 17.5 uA (the load and the divider) to about 1 mA, and the pass gate must move about 260 mV at tt (1.208 to 0.949 V in `probe_c`, a probed copy of `rs_c`), more than the plan's 176 mV, because the device leaves weak inversion near 1 mA. The Miller path moves the gate at most one for one with VOUT, so about 2.8 pC more must reach the gate within about 300 ns if VOUT is to stay within 100 mV. Any device that takes that charge from a dip of VOUT without quiescent current conducts its bias current times exp(dV / n Vt), which is about five times at a 60 mV dip, so the charge source needs about 1 uA of bias in both halves of a balanced pair, and the retention budget of 20 uA has 1.3 uA left. Every attempt is listed. The row stays open with the figure of the committed design.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Start | retention as first built, 4 pF coupling | 149.5 mV | 119.9 mV | 160.0 mV | `rstep_tt`, `rstep_ss`, `rstep_ff` |
+| 1 | 8 pF more coupling switched in with reti | 134.6 mV | | 141.3 mV | `rs_c8` |
+| 2 | 16 pF more, switched in | 130.4 mV | | 136.9 mV | `rs_v4` |
+| 3 | 16 pF more, held in both modes, and the fast pull-down's bias kept three times higher in retention | 119.6 mV | | 123.6 mV | `rs_c` |
+| 4 | 16 pF more held in both modes, with the Miller capacitor halved | | | 133.6 mV | `rs_cc2` |
+| 5 | 16 pF more held in both modes, with twice the adaptive gain | | | 141.5 mV | `rs_k2` |
+| 6 | 16 pF more held in both modes, and a dip detector: a pfet coupled from VOUT through 4 pF, biased at about 25 nA, drives a current-limited nfet pull-down on the pass gate in retention | 131.1 mV | 110.0 mV | 138.1 mV | `rs_s6` |
+
+Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`).
+
+### Logic
+
+- **reti one clock early.** A RET that rose in the clock in which a search was armed reached reti for up to 4 us before HALF fell, so the amplifier would have switched to VRET just before the first trial. `diotra_ctl` marks that clock and the clock of a program request as busy.
+- **reti through a brown-out.** reti also takes pok, so it falls as soon as VIN drops below the trip point, before the read path clears rdone.
