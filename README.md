@@ -1,6 +1,6 @@
 # DIOTRA
 
-DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped.
+DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current.
 
 ```
  VIN ──┬──────────────┬───────────────────────┐
@@ -31,41 +31,51 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 1e9fddc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` and took 16.5 minutes on 8 cores. The commit that added this table changed only documents. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates.
+Every figure below comes from one `.ci/run` on a clean clone of commit 39fbe86, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` side by side and took 53.2 minutes on 8 cores. The commits after it changed only documents, plots and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2006 V | 1.1990 V | extracted core | met |
-| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1946 to 1.2038 V over all 30 samples | | | extracted core | met |
-| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V | extracted core | met |
-| Highest output, same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V | extracted core | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 119.0 mV | 95.2 mV | 133.9 mV | extracted core | met |
-| Overshoot during the rising step, and after the release | | 0, 125.4 mV | 0, 109.9 mV | 0, 132.5 mV | extracted core | |
-| Phase margin at 0.1 and 10 mA | at least 45 deg | 90.7, 96.5 deg | 90.8, 96.7 deg | 88.1, 96.0 deg | extracted core | met |
-| Unity-gain frequency at 0.1 and 10 mA | | 0.40, 1.14 MHz | 0.48, 1.01 MHz | 0.41, 1.28 MHz | extracted core | |
-| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.2 dB | 36.1 dB | 38.6 dB | extracted core | met |
-| Reference rejection at 10 kHz | | 55.1 dB | 55.2 dB | 56.1 dB | extracted core | |
-| Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 49.2 uA | | | extracted core | met |
-| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 11.35 us | 13.26 us | 9.34 us | extracted core | met |
-| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 11.28 us | 13.16 us | 9.28 us | extracted core, schematic read path | met |
+| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2005 V | 1.1990 V | extracted core | met |
+| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1942 to 1.2073 V over all 30 samples | | | extracted core | met |
+| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V | extracted core | met |
+| Highest output, same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V | extracted core | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 117.1 mV | 92.9 mV | 132.2 mV | extracted core | met |
+| Overshoot during the rising step, and after the release | | 0, 120.8 mV | 0, 104.6 mV | 0, 128.5 mV | extracted core | |
+| Phase margin at 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg | extracted core | met |
+| Unity-gain frequency at 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz | extracted core | |
+| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB | extracted core | met |
+| Reference rejection at 10 kHz | | 54.6 dB | 54.6 dB | 55.6 dB | extracted core | |
+| Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 49.0 uA | | | extracted core | met |
+| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 11.33 us | 13.20 us | 9.32 us | extracted core | met |
+| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 11.25 us | 13.11 us | 9.26 us | extracted core, schematic read path | met |
 | Fuse read errors, two patterns, 10 us and 100 us ramps, brown-out, PG high through the ramp, margin read | 0 | 0, and 0 in 10 mismatch samples | 0 | 0 | schematic `por`, `efuse` | met |
 | Rising and falling trip point of pok, 1 ms ramps | rising 1.0 to 1.5 V, hysteresis at least 50 mV | 1.259, 1.184 V | 1.402, 1.318 V | 1.118, 1.044 V | schematic `por` | met |
 | Width of rd, pok to the end of rd, 10 us ramp | 0.5 to 2 us, at most 2 us | 1.09, 1.09 us | 1.17, 1.18 us | 1.01, 1.02 us | schematic `por` | met |
 | Largest link current during the read, supply current of `por` and the latches after it | at most 0.5 mA, at most 1.1 uA at tt | 0.162 mA, 0.24 uA | 0.157 mA, 0.20 uA | 0.165 mA, 0.95 uA | schematic `por`, `efuse` | met |
-| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.3 us | 3.6 us | 1.5 us | extracted core | met |
+| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.9 us | 3.9 us | 1.7 us | extracted core | met |
 | Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | extracted core | met (settled before the ramp ends) |
 | Drawn reference alone within 1% after a 10 us ramp ends | at most 10 us | 0.28 us | 2.06 us | 0.18 us | extracted `ref` | met |
 | DRC (KLayout and Magic) and LVS of `ref` and `ladder` | no error, match | | | | layout | met |
-| Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0005% | 0.0005% | 0.0007% | model, and extracted core | met |
+| Retention output, -40 to 85 C, 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9075 V | 0.9034 to 0.9085 V | 0.9009 to 0.9091 V | extracted core, schematic read path | met |
+| Quiescent current in retention, no load | at most 20 uA | 18.69 uA | | | extracted core, schematic read path | met |
+| Phase margin in retention at 0.01 and 1 mA | at least 45 deg | 82.8, 104.8 deg | 84.2, 105.3 deg | 81.0, 103.9 deg | extracted core | met |
+| Unity-gain frequency in retention at 0.01 and 1 mA | | 56, 392 kHz | 50, 329 kHz | 64, 465 kHz | extracted core | |
+| Exit at 1 mA, output within 2% of its normal DC value after RET falls | at most 20 us | 1.27 us | 1.48 us | 1.04 us | extracted core, schematic read path | met |
+| Highest output above its normal DC value after RET falls | at most 36 mV | 0 mV | 0 mV | 0 mV | extracted core, schematic read path | met |
+| Lowest output on entry, at 1 mA and at 10 uA (project rows) | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V | extracted core, schematic read path | met |
+| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 157.4 mV | 127.8 mV | 167.0 mV | extracted core, schematic read path | missed, open in `signoff/pending` |
+| Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0007% | 0.0007% | 0.0009% | model, and extracted core | met |
 | Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and extracted core | |
-| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.52% | | | model | met |
-| Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.4 ppm/C | | | extracted core | met |
+| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.61% | | | model | met |
+| Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.3 ppm/C | | | extracted core | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | schematic comparator | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
-| Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 496.3 ns, 0.09 ns | | | routed sky130hd layout | met |
+| Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 496.5 ns, 0.11 ns | | | routed sky130hd layout | met |
 | Routed logic, routing, DRC and antenna violations | 0 | 0 | | | routed sky130hd layout | met |
 
-The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The four planted faults are `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike), which fails the drawn core's start-up with 1020 us at every corner, `ladder_tap` (one leaf switch drawn to the neighbouring tap), which fails LVS, `logic_half` (HALF left low after DONE), which fails the logic testbench with 175 failures, and `ea_pair_size` (the amplifier's input pair at the minimum size), which raises the model's untrimmed spread from 3.52 to 14.31%. signoff caught the first three. It refuses a fault aimed at a `[[goal]]`, so `ea_pair_size` stands open in `signoff/pending` with a reason that starts with `tool:`, and `make fault-ea-pair-size`, which `make test` runs, catches it instead. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
+The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure.
+
+Six planted faults are caught. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.008 to 1.009 V against 0.927 V. `ea_pair_size` (the amplifier's input pair at the minimum size) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 
 ## Using it
 
@@ -79,7 +89,7 @@ Run the tests and the sign-off, as CI does:
 
     make test
 
-`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `efuse`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref` and `ladder` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
+`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `efuse`, `iq_parts`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref` and `ladder` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
 
 Draw the reference core and check it:
 
@@ -87,6 +97,8 @@ Draw the reference core and check it:
     make extract
 
 `make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds` and the top cell `refcore.gds` that stacks them for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` runs the `model` bench at the three corners and trims 100,000 modelled parts at each, which takes about 10 CPU-minutes. It writes the trim yield record `doc/yield.md` and its histogram `doc/yield.png`.
+
+Enter retention by raising RET, a VIN-level input from the always-on domain, and leave it by lowering RET. The logic passes RET to the amplifier and the pass device only once the fuses have been read and while no search or program walk runs, through gates alone, so TCLK may stay stopped. A TRIM or PGM edge that arrives while RET is high is ignored. In retention the amplifier compares FB with VRET, 0.75 VREF from the reference's own divider, so VOUT falls to 0.75 times its trimmed level, and the bleed and most of the amplifier's bias are switched off. The datasheet gives the sequence and the currents of each block in both modes, which `make sim` prints from the block bench `iq_parts`.
 
 Harden the logic with the stock OpenROAD flow on sky130hd:
 
@@ -96,7 +108,11 @@ Harden the logic with the stock OpenROAD flow on sky130hd:
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. It has two configurations, each holding its figures to a locked copy of the specification's limits. `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the three planted faults of the circuit and the logic. signoff plants `ea_pair_size` in its own copy and runs `tests/check_spread.sh` there, which runs the `model` bench at tt and fails when the untrimmed spread exceeds the goal. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs, and fails on SIGNOFF FAIL. The run behind the results table took 16.5 minutes on 8 cores (`.ci/run` on a clean clone, installation included), and ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose open items are the seven retention rows in `signoff/pending`. All three planted faults of `diotra` were caught: `logic_half` with 357 failures, `fuse_sense_ref` with up to 5 errors in the mismatch samples, and `ea_pair_size` with an untrimmed spread of 14.31% against 3.52% clean.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Each configuration holds its figures to a locked copy of the specification's limits, and `signoff/` keeps a copy of every locked file, including `loop.limits.toml`, `fuse.limits.toml` and `comparator.limits.toml` for the drawn loop, fuse path and comparator, which are not built yet and stand in `signoff/pending`.
+
+`signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the retention mode, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the four planted faults of the circuit and the logic. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs side by side, and fails on SIGNOFF FAIL.
+
+The run behind the results table took 53.2 minutes on 8 cores (`.ci/run` on a clean clone, installation included), above the 30 minutes that CI aims at, and `signoff/pending` lists that too. The retention benches add about 45 minutes of run time over the three corners, the `ret_tap` fault reruns the retention bench, and the whole-circuit benches slow down when eight of them share the cores, so the wall time rose from 16.5 to 53.2 minutes. Running the drawn core's sign-off alongside the whole circuit's did not shorten it, because the cores were already full. It ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose one open row is the retention undershoot. All four planted faults of `diotra` were caught.
 
 ## Files
 
@@ -106,7 +122,7 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 | `rtl/` | `diotra_ctl.sv`, the logic top with the code select and the program walk, and `trim_sar.sv`, the binary search inside it |
 | `flow/` | The OpenROAD flow set-up for `diotra_ctl` on sky130hd and `run.sh`, which runs it |
 | `model/` | The Python output model and the trim yield record |
-| `benches/` | ngspice decks, the temperature and model command benches and the measurement script |
+| `benches/` | ngspice decks, the temperature, retention and model command benches, the links of a trimmed part and the measurement script |
 | `layout/` | `refcore.py`, which draws the reference core, with the leaf cells `ref.py` and `ladder.py` and the device shapes in `devices.py` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | Measurement and model tests, the two logic testbenches, the planted faults in `tests/faults/` and `check_spread.sh`, which the `ea_pair_size` fault runs |

@@ -1,8 +1,8 @@
 # DIOTRA datasheet
 
-DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped.
+DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped. A retention mode holds the rail at 0.9 V with the same code for a core that keeps its state through sleep.
 
-Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit e19da5b, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. A later `.ci/run` on a clean clone of commit 67c7f78, after changes to the logic test's script and to the Python packages that CI installs, gave the same worst figure for every row of its `signoff/diotra.toml` report. In those runs the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device and the comparator are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core.
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 39fbe86, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. In that run the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on commit 39fbe86.
 
 ## Pins
 
@@ -19,13 +19,14 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | MRG | input | margin read, raises the fuse sense threshold, tester only, low in the field |
 | CODE[4:0] | output | code applied to the ladder |
 | DONE | output | high once a search has finished |
+| RET | input | retention request, VIN level, from the always-on domain, low for the normal mode |
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
 | Input voltage | 1.62 to 1.98 V |
-| Load current | 0.1 to 10 mA |
+| Load current | 0.1 to 10 mA, 0.01 to 1 mA in retention |
 | Output capacitance | 200 pF of core decoupling, no other |
 | Temperature | -40 to 85 C |
 | Trim clock | 250 kHz while trimming, stopped otherwise |
@@ -34,24 +35,24 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2006 V | 1.1990 V |
-| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1946 to 1.2038 V over all 30 samples | | |
-| Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V |
-| Highest output, -40 to 85 C | same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V |
-| Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.4 ppm/C | 34.5 ppm/C | 42.2 ppm/C |
-| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 119.0 mV | 95.2 mV | 133.9 mV |
+| Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2005 V | 1.1990 V |
+| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1942 to 1.2073 V over all 30 samples | | |
+| Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V |
+| Highest output, -40 to 85 C | same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V |
+| Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.3 ppm/C | 34.4 ppm/C | 42.2 ppm/C |
+| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 117.1 mV | 92.9 mV | 132.2 mV |
 | Overshoot during the rising step | same | | 0 mV | 0 mV | 0 mV |
-| Overshoot after the release | 10 to 0.1 mA in 1 us | | 125.4 mV | 109.9 mV | 132.5 mV |
-| Phase margin | 0.1 and 10 mA | at least 45 deg | 90.7, 96.5 deg | 90.8, 96.7 deg | 88.1, 96.0 deg |
-| Unity-gain frequency | 0.1 and 10 mA | | 0.40, 1.14 MHz | 0.48, 1.01 MHz | 0.41, 1.28 MHz |
-| Supply rejection | 10 kHz, 10 mA | at least 34 dB | 37.2 dB | 36.1 dB | 38.6 dB |
+| Overshoot after the release | 10 to 0.1 mA in 1 us | | 120.8 mV | 104.6 mV | 128.5 mV |
+| Phase margin | 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg |
+| Unity-gain frequency | 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz |
+| Supply rejection | 10 kHz, 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB |
 | Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 49.0 uA | | |
-| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 11.4 us | 13.3 us | 9.4 us |
-| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.3 us, 0 us | 3.6 us, 0 us | 1.5 us, 0 us |
+| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 11.3 us | 13.2 us | 9.3 us |
+| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.9 us, 0 us | 3.9 us, 0 us | 1.7 us, 0 us |
 | Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.46 mV | | |
-| Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2353 V | 1.2153 V |
+| Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2350 V | 1.2152 V |
 
-Releasing the 10 mA load is the largest excursion of the output, 132.5 mV at ff_hot. No row bounds it. Every row holds at the four crossings of the supply, temperature and passive ranges in `make crossings`, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
+Releasing the 10 mA load is the largest excursion of the output in the normal mode, 128.5 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
 
 ![Output over temperature at each corner](tempco.png)
 
@@ -66,6 +67,37 @@ The power-on detector `por` raises pok once VIN passes its rising trip point, wh
 An unprogrammed part reads all zeros and applies the reset code 10000 with the half step. A part whose valid fuse reads 1 applies its fused code with the half step once rdone rises, for as long as no search has started since reset. CODE[4:0] always shows the code on the ladder.
 
 ![Power-up of a programmed part](power_up.png)
+
+## Retention mode
+
+Raise RET to enter retention and lower it to leave. RET is a VIN-level input and needs no clock. The logic passes it on as reti once the fuses have been read and while no search, armed search, program request or walk is running, through gates alone, and drops it at once when pok falls. A TRIM or PGM edge that arrives while RET is high is ignored, and a TRIM held high while RET falls starts no search, so run the search and the walk with RET low.
+
+In retention the amplifier compares FB with VRET instead of VREF. VRET is the tap of the reference's scaling divider with nine of its fifteen units below it, so VOUT is 0.75 times its trimmed normal level at every code, and the code found at 1.2 V serves both modes. reti also switches off the bleed of the pass device, the fixed part of the amplifier's tail, the bias that holds the pass gate at VIN during power-up and the start-up detector, and drops the amplifier's small bias currents to a quarter. On entry the output falls from 1.2 to 0.9 V in about 3 us at 1 mA, and on exit it returns within about 1.5 us without overshoot.
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Output in retention, -40 to 85 C | 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9075 V | 0.9034 to 0.9085 V | 0.9009 to 0.9091 V |
+| Quiescent current in retention | no load, TCLK stopped | at most 20 uA at tt | 18.69 uA | | |
+| Phase margin | 0.01 and 1 mA | at least 45 deg | 82.8, 104.8 deg | 84.2, 105.3 deg | 81.0, 103.9 deg |
+| Unity-gain frequency | 0.01 and 1 mA | | 56, 392 kHz | 50, 329 kHz | 64, 465 kHz |
+| Exit, output within 2% of its normal DC value | 1 mA, from RET falling | at most 20 us | 1.27 us | 1.48 us | 1.04 us |
+| Highest output above the normal DC value after exit | 1 mA | at most 36 mV | 0 mV | 0 mV | 0 mV |
+| Lowest output on entry | 1 mA, and 10 uA | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V |
+| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 157.4 mV | 127.8 mV | 167.0 mV |
+
+The undershoot in retention misses its limit at every corner. The pass gate must swing about 260 mV within a few hundred nanoseconds, and the 20 uA budget leaves no quiescent current for a charge source that could do it. A core that steps its load by more than a few hundred microamperes in retention must allow for the dip in this table.
+
+![Entry and exit at 1 mA, and the load step in retention](retention.png)
+
+The quiescent current of each analog block in both modes, with no load and the reset code, comes from operating points of the analog core with reti set on its pin (`iq_parts`). The amplifier's figure includes the 1 uA of its bias diode, which flows into the reference's sink. `por` and the fuse latches add 0.24 uA at tt in both modes.
+
+| Block | Normal, tt | Retention, tt | Retention, ss_cold | Retention, ff_hot |
+|---|---|---|---|---|
+| Reference `ref` | 4.37 uA | 4.37 uA | 3.19 uA | 5.85 uA |
+| Amplifier `ea` | 24.18 uA | 6.55 uA | 5.83 uA | 8.52 uA |
+| Pass device, divider and bleed `pass` | 20.24 uA | 7.72 uA | 7.25 uA | 8.48 uA |
+| Ladder and comparator, TCLK stopped | below 0.01 uA | below 0.01 uA | below 0.01 uA | 0.28 uA |
+| Sum | 48.79 uA | 18.64 uA | 16.27 uA | 23.13 uA |
 
 ## Trimming on the tester
 
@@ -119,17 +151,17 @@ The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, 
 
 | Block | File | Notes |
 |---|---|---|
-| Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
-| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. |
-| Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed. |
+| Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. VRET is the divider's tap at 0.75 VREF. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
+| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias. |
+| Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed that a pfet switches off in retention. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
 | Comparator | `cells/comparator.spice` | StrongARM with an SR latch and 20 pF of MIM on TREF. |
 | Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. 0.24 uA at tt. |
 | Fuse sense latches | `cells/efuse.spice` | Per bit, a link leg and a 1.5 kohm reference leg of res_generic_po, each with a 10 kohm load, on only while rd is high, and a CMOS latch fed from the two taps. MRG adds 1.7 kohm to the reference. A 50/0.15 um program nfet per link, gated by PG and pok. |
 | Fuse links | `cells/fuse_links.spice` | Six res_generic_po links of 0.5/1.35 um, about 146 ohm at tt. |
-| Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy of TRIM and of PGM, the code select, the program walk and two-stage reset synchronisers. Hardened on sky130hd with the stock OpenROAD flow. |
+| Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy of TRIM and of PGM, the code select, the program walk, the retention gate and two-stage reset synchronisers. Hardened on sky130hd with the stock OpenROAD flow. |
 
-The routed logic has 43 cells, 812 um2 of cell area at 24% utilisation. At the slow and fast corners with a 5% derate its worst setup slack is 497.8 ns and its worst hold slack 0.17 ns, with no routing, DRC or antenna violation (`flow` bench).
+The routed logic takes 1,808 um2 of design area at 29% utilisation on its 90 x 90 um die. At the slow and fast corners with a 5% derate its worst setup slack is 496.5 ns and its worst hold slack 0.11 ns, with no routing, DRC or antenna violation (`flow` bench).
 
 ## Area
 
@@ -140,13 +172,13 @@ The reference core is drawn: the reference with its start-up (`ref`) and the tri
 | `ref` (133.6 x 160.9 um) | LVS of the drawing | 21,487 um2 |
 | `ladder` (406.8 x 46.3 um) | LVS of the drawing | 18,844 um2 |
 | `diotra_ctl` (90 x 90 um die) | routed layout | 8,100 um2 |
-| `ea` | estimate | 11,408 um2 |
-| `pass` | estimate | 8,218 um2 |
+| `ea` | estimate | 11,463 um2 |
+| `pass` | estimate | 8,222 um2 |
 | `comparator` | estimate | 11,378 um2 |
-| `por` | estimate | 5,062 um2 |
+| `por` | estimate | 4,930 um2 |
 | `efuse` | estimate | 7,819 um2 |
 | `fuse_links` | estimate | 128 um2 |
-| Total | drawn 48,431 um2, estimated 44,013 um2 | 92,444 um2 (0.092 mm2) |
+| Total | drawn 48,431 um2, estimated 43,940 um2 | 92,371 um2 (0.092 mm2) |
 
 The plot below stacks the two drawn cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
 

@@ -201,6 +201,8 @@ The figures in this section come from scratch decks of the analog core on the sc
 - **Narrow copy carried twice its share.** The 0.25 uA copy that biases `nfix` in retention was first 1/2 um against the 4/2 um diode and carried 0.5 uA, because narrow pfets carry more per micron here. It is 2/4 um.
 - **Retention iq.** With the bleed, the fixed tail current, the gate hold bias and the start-up detector's tail switched off, and `nfix` at a quarter, the IP draws 18.69 uA in retention at tt (`retention_iq`, run `rt1`). The amplifier and its bias take 5.5 uA of that, above the plan's 4 uA, because the adaptive tail and its bias branches still draw about 4.4 times the tail current.
 
+- **Retention current seen to fail.** With the bleed switch's gate tied to VSS in a scratch copy, so that the bleed stays on in retention, `retention_iq` rose from 18.69 to 24.14 uA at tt and the row failed (run `var3/f1`).
+
 ### Undershoot in retention
 
 The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current rises from 17.5 uA (the load and the divider) to about 1 mA, and the pass gate must move about 260 mV at tt (1.208 to 0.949 V in `probe_c`, a probed copy of `rs_c`), more than the plan's 176 mV, because the device leaves weak inversion near 1 mA. The Miller path moves the gate at most one for one with VOUT, so about 2.8 pC more must reach the gate within about 300 ns if VOUT is to stay within 100 mV. Any device that takes that charge from a dip of VOUT without quiescent current conducts its bias current times exp(dV / n Vt), which is about five times at a 60 mV dip, so the charge source needs about 1 uA of bias in both halves of a balanced pair, and the retention budget of 20 uA has 1.3 uA left. Every attempt is listed. The row stays open with the figure of the committed design.
@@ -215,9 +217,13 @@ The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current 
 | 5 | 16 pF more held in both modes, with twice the adaptive gain | | | 141.5 mV | `rs_k2` |
 | 6 | 16 pF more held in both modes, and a dip detector: a pfet coupled from VOUT through 4 pF, biased at about 25 nA, drives a current-limited nfet pull-down on the pass gate in retention | 131.1 mV | 110.0 mV | 138.1 mV | `rs_s6` |
 
-Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`).
+Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`). The clean-clone CI run on 39fbe86 gives 157.4, 127.8 and 167.0 mV at tt, ss_cold and ff_hot.
 
 ### Logic
 
 - **reti one clock early.** A RET that rose in the clock in which a search was armed reached reti for up to 4 us before HALF fell, so the amplifier would have switched to VRET just before the first trial. `diotra_ctl` marks that clock and the clock of a program request as busy.
 - **reti through a brown-out.** reti also takes pok, so it falls as soon as VIN drops below the trip point, before the read path clears rdone.
+
+### CI time
+
+The first clean-clone `.ci/run` with the retention mode took 47.4 minutes on 8 cores, against 16.5 minutes before it. The entry, exit and step benches were then cut to 45 to 47 us of simulation and the retention search to 72 us, and the drawn core's sign-off was run alongside the whole circuit's. The second run, on 39fbe86, took 53.2 minutes, because the cores were already full and the faults took 965 s against 606 s. The time stays above the 30-minute aim and is listed in `signoff/pending`. The largest users are the 33 runs of `trim`, `tempco` (up to 14 minutes for one corner) and `model`, each a sequence of whole-circuit transients.
