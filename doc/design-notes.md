@@ -201,6 +201,7 @@ The figures in this section come from scratch decks of the analog core on the sc
 - **Narrow copy carried twice its share.** The 0.25 uA copy that biases `nfix` in retention was first 1/2 um against the 4/2 um diode and carried 0.5 uA, because narrow pfets carry more per micron here. It is 2/4 um.
 - **Retention iq.** With the bleed, the fixed tail current, the gate hold bias and the start-up detector's tail switched off, and `nfix` at a quarter, the IP draws 18.69 uA in retention at tt (`retention_iq`, run `rt1`). The amplifier and its bias take 5.5 uA of that, above the plan's 4 uA, because the adaptive tail and its bias branches still draw about 4.4 times the tail current.
 
+- **Exit overshoot seen to fail.** With the gate of `xmsc`, which holds the start-up detector off while VOUT is above an nfet threshold, tied to VSS in a scratch copy, the detector fired as RET fell and `retention_exit` gave an overshoot of 232.8 mV against 36 mV at tt, and the row failed (run `var3/f2` on a7c79fb). This is the burst that R4.6 of the design review describes.
 - **Retention current seen to fail.** With the bleed switch's gate tied to VSS in a scratch copy, so that the bleed stays on in retention, `retention_iq` rose from 18.69 to 24.14 uA at tt and the row failed (run `var3/f1`).
 
 ### Undershoot in retention
