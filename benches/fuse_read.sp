@@ -87,7 +87,7 @@ compose pattern_b values 3 2 1 0 2 0
 compose pattern_m values 2 3 4 0 4 1
 compose ramps values 10e-6 10e-6 100e-6 100e-6 10e-6 10e-6 10e-6 1e-3
 compose stops values 30e-6 15e-6 100e-6 100e-6 80e-6 12e-6 15e-6 2.08e-3
-compose steps values 10e-9 10e-9 50e-9 50e-9 10e-9 10e-9 10e-9 200e-9
+compose steps values 20e-9 20e-9 100e-9 100e-9 50e-9 20e-9 20e-9 1e-6
 compose downs values 1 1 1 1 30e-6 1 1 1.05e-3
 compose falls values 5e-6 5e-6 5e-6 5e-6 5e-6 5e-6 5e-6 1e-3
 compose program values 0 0 0 0 0 1 0 0

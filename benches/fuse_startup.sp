@@ -39,7 +39,7 @@ xfinal vfinal 0 vout_final tref 0 dec_final vfinal vfinal 0 0 vfinal vfinal 0 di
 .control
 * Ramp from zero. The logic's simulation runs once in a session, so the final values
 * are not a separate op: they are the DC solution of the forced copy at time zero.
-tran 5n 30u
+tran 50n 30u
 wrdata vout.txt v(vout)
 wrdata power_up.txt v(vin) v(xdut.pok) v(xdut.rd) v(vout)
 

@@ -13,7 +13,7 @@ xdut vin 0 vout tref tclk dec hi lo lo lo lo hi lo diotra_analog
 
 
 .save v(vout)
-.tran 2n 60u
+.tran 20n 60u
 
 .control
 run

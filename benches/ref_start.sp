@@ -29,13 +29,13 @@ wrdata final_detect.txt v(xdut.xref.s)
 alterparam vstart=0
 alterparam tramp=10u
 reset
-tran 5n 30u
+tran 50n 30u
 wrdata fast.txt v(xdut.vref)
 
 * slow ramp
 alterparam tramp=1m
 reset
-tran 50n 1.02m
+tran 500n 1.02m
 wrdata slow.txt v(xdut.vref)
 .endc
 .end

@@ -41,7 +41,7 @@ def search_deck(head):
     replacements = [
         (r"(?m)^vclk tclk_src 0 pulse\(.*\)$", clock_source()),
         (r"(?m)^(xdut vin 0 vout tref tclk rst_n trim 0 0) 0 (code4 .* diotra)$", r"\1 ret \2"),
-        (r"(?m)^\.tran 10n 60u$", f".tran 10n {RUN_END * 1e6:g}u"),
+        (r"(?m)^\.tran (\S+) 60u$", rf".tran \1 {RUN_END * 1e6:g}u"),
         (r"(?m)^\.save (.*)$", r".save \1 v(xdut.xbody.reti)"),
         (r"(?m)^meas tran vout avg v\(vout\) from=56u to=60u$", "meas tran vout_search avg v(vout) from=48u to=52u"),
         (r"(?m)^(meas tran \w+ find v\(\w+\)) at=59\.9u$", r"\1 at=51.9u"),

@@ -32,7 +32,7 @@ xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 vfinal 0 vfinal 0 diotra_
 .control
 * The logic's simulation runs once in a session, so the final value is the DC
 * solution of the forced copy at time zero of the transient.
-tran 10n 45u
+tran 50n 45u
 wrdata vout.txt v(vout)
 wrdata mode.txt v(vout) v(xdut.reti) v(xdut.xcore.xea.sud)
 

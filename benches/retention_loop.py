@@ -30,7 +30,7 @@ xdut vin 0 vout tref 0 vin 0 0 0 ret code4 code3 code2 code1 code0 done f5 f4 f3
 xlinks vin f5 f4 f3 f2 f1 f0 links_code18
 .save v(vout) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half) v(xdut.reti)
 .control
-tran 20n 20u
+tran 100n 20u
 let half_vdd = 0.5 * vdd_cs
 let last = length(v(vout)) - 1
 let code = 16*(v(code4)[last] gt half_vdd) + 8*(v(code3)[last] gt half_vdd) + 4*(v(code2)[last] gt half_vdd) + 2*(v(code1)[last] gt half_vdd) + (v(code0)[last] gt half_vdd)

@@ -20,7 +20,7 @@ xlinks vin f5 f4 f3 f2 f1 f0 links_code18
 .save v(vout) v(xdut.reti)
 
 .control
-tran 5n 47u
+tran 50n 47u
 wrdata vout.txt v(vout)
 
 * the mode during the step, which must be retention

@@ -26,7 +26,7 @@ xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 0 0 vfinal 0 diotra_analo
 .control
 * Ramp from zero. The logic's simulation runs once in a session, so the final values
 * are not a separate op: they are the DC solution of the forced copy at time zero.
-tran 5n 30u
+tran 50n 30u
 wrdata vout.txt v(vout)
 
 * the code on the pins at the end, which must be the reset code 16

@@ -30,7 +30,7 @@ xdut vin 0 vout tref tclk rst_n trim 0 0 0 code4 code3 code2 code1 code0 done di
 
 .csparam vdd_cs={vdd}
 .save v(vout) v(tref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 10n 60u
+.tran 100n 60u
 
 .control
 run
