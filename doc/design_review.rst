@@ -185,5 +185,5 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - R4.11
      - The retention benches and their fault add more CPU time than planned.
      - minor
-     - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each, and the CI time was measured again on a clean clone.
+     - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each. The transient benches were then given print steps that no longer cap ngspice's time step, and the clean-clone CI run on 3be21fc took 16.2 minutes.
      - CI wall time in the README.

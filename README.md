@@ -31,7 +31,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 39fbe86, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` side by side and took 53.2 minutes on 8 cores. The commits after it changed only documents, plots and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit 3be21fc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` side by side and took 16.2 minutes on 8 cores. The commits after it changed only documents, plots and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -39,8 +39,8 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 39fbe86, 
 | Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1942 to 1.2073 V over all 30 samples | | | extracted core | met |
 | Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V | extracted core | met |
 | Highest output, same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V | extracted core | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 117.1 mV | 92.9 mV | 132.2 mV | extracted core | met |
-| Overshoot during the rising step, and after the release | | 0, 120.8 mV | 0, 104.6 mV | 0, 128.5 mV | extracted core | |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 117.8 mV | 93.5 mV | 132.4 mV | extracted core | met |
+| Overshoot during the rising step, and after the release | | 0, 121.1 mV | 0, 104.5 mV | 0, 128.8 mV | extracted core | |
 | Phase margin at 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg | extracted core | met |
 | Unity-gain frequency at 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz | extracted core | |
 | Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB | extracted core | met |
@@ -63,7 +63,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 39fbe86, 
 | Exit at 1 mA, output within 2% of its normal DC value after RET falls | at most 20 us | 1.27 us | 1.48 us | 1.04 us | extracted core, schematic read path | met |
 | Highest output above its normal DC value after RET falls | at most 36 mV | 0 mV | 0 mV | 0 mV | extracted core, schematic read path | met |
 | Lowest output on entry, at 1 mA and at 10 uA (project rows) | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V | extracted core, schematic read path | met |
-| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 157.4 mV | 127.8 mV | 167.0 mV | extracted core, schematic read path | missed, open in `signoff/pending` |
+| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 156.9 mV | 128.1 mV | 165.5 mV | extracted core, schematic read path | missed, open in `signoff/pending` |
 | Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0007% | 0.0007% | 0.0009% | model, and extracted core | met |
 | Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and extracted core | |
 | Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.61% | | | model | met |
@@ -112,7 +112,7 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 
 `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the retention mode, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the four planted faults of the circuit and the logic. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs side by side, and fails on SIGNOFF FAIL.
 
-The run behind the results table took 53.2 minutes on 8 cores (`.ci/run` on a clean clone, installation included), above the 30 minutes that CI aims at, and `signoff/pending` lists that too. The retention benches add about 45 minutes of run time over the three corners, the `ret_tap` fault reruns the retention bench, and the whole-circuit benches slow down when eight of them share the cores, so the wall time rose from 16.5 to 53.2 minutes. Running the drawn core's sign-off alongside the whole circuit's did not shorten it, because the cores were already full. It ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose one open row is the retention undershoot. All four planted faults of `diotra` were caught.
+The run behind the results table took 16.2 minutes on 8 cores (`.ci/run` on a clean clone, installation included), under the 30 minutes that CI aims at. The whole-circuit spec phase took 570 s and the planted faults 375 s. It ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose one open row is the retention undershoot. All four planted faults of `diotra` were caught.
 
 ## Files
 

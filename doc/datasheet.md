@@ -2,7 +2,7 @@
 
 DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped. A retention mode holds the rail at 0.9 V with the same code for a core that keeps its state through sleep.
 
-Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 39fbe86, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. In that run the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on commit 39fbe86.
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 3be21fc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. In that run the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on commit 39fbe86.
 
 ## Pins
 
@@ -40,9 +40,9 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V |
 | Highest output, -40 to 85 C | same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V |
 | Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.3 ppm/C | 34.4 ppm/C | 42.2 ppm/C |
-| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 117.1 mV | 92.9 mV | 132.2 mV |
+| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 117.8 mV | 93.5 mV | 132.4 mV |
 | Overshoot during the rising step | same | | 0 mV | 0 mV | 0 mV |
-| Overshoot after the release | 10 to 0.1 mA in 1 us | | 120.8 mV | 104.6 mV | 128.5 mV |
+| Overshoot after the release | 10 to 0.1 mA in 1 us | | 121.1 mV | 104.5 mV | 128.8 mV |
 | Phase margin | 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg |
 | Unity-gain frequency | 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz |
 | Supply rejection | 10 kHz, 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB |
@@ -52,7 +52,7 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.46 mV | | |
 | Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2350 V | 1.2152 V |
 
-Releasing the 10 mA load is the largest excursion of the output in the normal mode, 128.5 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
+Releasing the 10 mA load is the largest excursion of the output in the normal mode, 128.8 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
 
 ![Output over temperature at each corner](tempco.png)
 
@@ -83,7 +83,7 @@ In retention the amplifier compares FB with VRET instead of VREF. VRET is the ta
 | Exit, output within 2% of its normal DC value | 1 mA, from RET falling | at most 20 us | 1.27 us | 1.48 us | 1.04 us |
 | Highest output above the normal DC value after exit | 1 mA | at most 36 mV | 0 mV | 0 mV | 0 mV |
 | Lowest output on entry | 1 mA, and 10 uA | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V |
-| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 157.4 mV | 127.8 mV | 167.0 mV |
+| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 156.9 mV | 128.1 mV | 165.5 mV |
 
 The undershoot in retention misses its limit at every corner. The pass gate must swing about 260 mV within a few hundred nanoseconds, and the 20 uA budget leaves no quiescent current for a charge source that could do it. A core that steps its load by more than a few hundred microamperes in retention must allow for the dip in this table.
 

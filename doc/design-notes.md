@@ -218,7 +218,7 @@ The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current 
 | 5 | 16 pF more held in both modes, with twice the adaptive gain | | | 141.5 mV | `rs_k2` |
 | 6 | 16 pF more held in both modes, and a dip detector: a pfet coupled from VOUT through 4 pF, biased at about 25 nA, drives a current-limited nfet pull-down on the pass gate in retention | 131.1 mV | 110.0 mV | 138.1 mV | `rs_s6` |
 
-Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`). The clean-clone CI run on 39fbe86 gives 157.4, 127.8 and 167.0 mV at tt, ss_cold and ff_hot.
+Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`). The clean-clone CI run on 39fbe86 gives 157.4, 127.8 and 167.0 mV at tt, ss_cold and ff_hot, and the run on 3be21fc, with the shorter print steps, 156.9, 128.1 and 165.5 mV.
 
 ### Logic
 
@@ -227,4 +227,6 @@ Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced 
 
 ### CI time
 
-The first clean-clone `.ci/run` with the retention mode took 47.4 minutes on 8 cores, against 16.5 minutes before it. The entry, exit and step benches were then cut to 45 to 47 us of simulation and the retention search to 72 us, and the drawn core's sign-off was run alongside the whole circuit's. The second run, on 39fbe86, took 53.2 minutes, because the cores were already full and the faults took 965 s against 606 s. The time stays above the 30-minute aim and is listed in `signoff/pending`. The largest users are the 33 runs of `trim`, `tempco` (up to 14 minutes for one corner) and `model`, each a sequence of whole-circuit transients.
+The first clean-clone `.ci/run` with the retention mode took 47.4 minutes on 8 cores, against 16.5 minutes before it. The entry, exit and step benches were then cut to 45 to 47 us of simulation and the retention search to 72 us, and the drawn core's sign-off was run alongside the whole circuit's. The second run, on 39fbe86, took 53.2 minutes, because the cores were already full and the faults took 965 s against 606 s. The largest users were the 33 runs of `trim`, `tempco` (up to 14 minutes for one corner) and `model`, each a sequence of whole-circuit transients.
+
+The cause was the print step of the transient benches. ngspice caps its time step at the print step of `.tran` when no maximum step is given, so `trim` (10 ns over 60 us), `load_step` (2 ns over 60 us) and the start-up, exit and step benches (5 to 10 ns) took thousands of forced steps between the events. At tt, `trim` took 8026 time points and 23247 iterations with 10 ns and 3010 points and 14134 iterations with 100 ns, with the same code and the same output to 7 digits. The print steps were raised to 100 ns for `trim` and the retention entry of `retention_loop`, 20 ns for `load_step`, 50 ns for the start-up, exit and step benches and 500 ns for the 1 ms ramp of `ref_start`, and the `fuse_read` steps to 20 to 100 ns (1 us on its 1 ms ramp), where `.options trtol=1` still holds the steps short across each latch decision. Every code stayed the same at the three corners. The figures moved by at most 0.7 mV (the load-step undershoot, 117.1 to 117.8 mV at tt, and the retention undershoot, 167.0 to 165.5 mV at ff_hot) and 0.03 us (the reference start-up). The clean-clone run on 3be21fc took 16.2 minutes, with 570 s for the spec phase and 375 s for the faults, and `fuse_sense_ref` was still caught with 1 to 3 errors in every sample.
