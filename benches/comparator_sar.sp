@@ -32,8 +32,9 @@ vclk clksrc 0 pulse(0 {vdd} 2u 2n 2n 1.998u 4u)
 rclk clksrc clk 50 $ tester's clock source impedance
 vrst rst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 3u 0 3.002u {vdd})
 rrst rst_src rst 1k $ tester's source impedance
-* TRIM must be low on the falling edge at 12 us, the first after the reset synchroniser
-* releases the logic.
+* The search takes RST_N and TRIM straight from the tester here, without the reset
+* synchroniser and the TRIM register of diotra_ctl. TRIM must be low on the falling edge
+* at 4 us, the first after RST_N rises, and the search starts on the edge at 16 us.
 vtrim trim_src 0 pwl(0 0 15u 0 15.002u {vdd} 19u {vdd} 19.002u 0)
 rtrim trim_src trim 1k $ tester's source impedance
 
@@ -44,13 +45,13 @@ xldn decb dec 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 xldp decb dec vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate input of a small standard cell
 
 * Trim logic in Icarus
-* Build it first with iverilog -g2012 -o build/logic/trim_sar rtl/trim_sar.sv (tests/run_trim_sar_tb.sh does).
+* Build it first with iverilog -g2012 -o build/logic/trim_sar rtl/trim_sar.sv (make logic does).
 * Inputs and outputs each follow the module's port order, vectors from the MSB down.
 * The clock bridge has a single threshold. With a window it passes 1, X, 0 on each falling
 * edge, and Icarus counts two negedges.
 aclk [clk] [clk_d] clock_in
 ain [rst trim dec] [rst_d start_d above_d] logic_in
-atrim [clk_d rst_d start_d above_d] [c4 c3 c2 c1 c0 half_d done_d] trim_logic
+atrim [clk_d rst_d start_d above_d] [c4 c3 c2 c1 c0 half_d done_d armed_d] trim_logic
 aout [c4 c3 c2 c1 c0 half_d done_d] [code4 code3 code2 code1 code0 half done] logic_out
 .model clock_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})

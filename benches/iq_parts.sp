@@ -17,7 +17,7 @@ vret reti 0 {retention * vdd}
 * run the logic. retention_iq enters the mode through the RET pin.
 xref vin_ref 0 vref vret ibn ref
 xea vin_ea 0 fb vref vret gate vout ibn isns reti ea
-xpass vin_pass 0 gate vout dtop dbot isns reti pass
+xpass vin_pass 0 gate vout vout dtop dbot isns reti pass
 xladder vin_ladder 0 dtop dbot fb vin 0 0 0 0 vin ladder
 xcomp vin_comp 0 vout tref 0 dec comparator
 cw_gate gate 0 200f $ estimated wire load, as in diotra_analog

@@ -14,7 +14,7 @@ vlo lo 0 0
 * the analog core of diotra, wired as in diotra_analog, with the loop broken at the amplifier input
 xref vin 0 vref vret ibn ref
 xea vin 0 fbx vref vret gate vout ibn isns lo ea
-xpass vin 0 gate vout dtop dbot isns lo pass
+xpass vin 0 gate vout vout dtop dbot isns lo pass
 xladder vin 0 dtop dbot fb hi lo lo lo lo hi ladder
 xcomp vin 0 vout tref tclk dec comparator
 cw_gate gate 0 200f $ estimated wire load, as in diotra_analog

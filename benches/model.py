@@ -66,7 +66,7 @@ rref vref_source vref {VREF_SOURCE_RESISTANCE}
 
 * amplifier, pass device and ladder at the reset code with HALF high
 xea vin 0 fb vref vret_cell gate vout ibn isns 0 ea
-xpass vin 0 gate vout dtop dbot isns 0 pass
+xpass vin 0 gate vout vout dtop dbot isns 0 pass
 {ladder}
 cw_gate gate 0 200f
 cw_fb fb 0 30f
@@ -114,7 +114,7 @@ vin vin 0 {{vdd}}
 * VOUT from a source through 10 ohm, pass device held off
 vout_source vout_source 0 1.2
 rout vout_source vout 10
-xpass vin 0 vin vout dtop dbot isns 0 pass
+xpass vin 0 vin vout vout dtop dbot isns 0 pass
 xsense isns isns 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xladder vin 0 dtop dbot fb bit5 bit4 bit3 bit2 bit1 bit0 ladder
 cw_fb fb 0 30f

@@ -68,7 +68,7 @@ def loop_deck(head, code, half, load):
         (r"(?m)^\.param iload=\S+$", f".param iload={load:g}"),
         (r"(?m)^(xladder vin 0 dtop dbot fb) hi lo lo lo lo hi (ladder)$", rf"\1 {bits} \2"),
         (r"(?m)^(xea vin 0 fbx vref vret gate vout ibn isns) lo (ea)$", r"\1 hi \2"),
-        (r"(?m)^(xpass vin 0 gate vout dtop dbot isns) lo (pass)$", r"\1 hi \2"),
+        (r"(?m)^(xpass vin 0 gate vout vout dtop dbot isns) lo (pass)$", r"\1 hi \2"),
         # Start at 0.1 Hz, because in retention the dominant pole falls near 10 Hz at 1 mA
         (r"(?m)^ac dec 40 10 1g$", "ac dec 40 0.1 1g"),
     ]

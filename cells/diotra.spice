@@ -4,7 +4,7 @@
 .subckt diotra_analog vin vss vout tref tclk dec code4 code3 code2 code1 code0 half reti
 xref vin vss vref vret ibn ref
 xea vin vss fb vref vret gate vout ibn isns reti ea
-xpass vin vss gate vout dtop dbot isns reti pass
+xpass vin vss gate vout vout dtop dbot isns reti pass
 xladder vin vss dtop dbot fb code4 code3 code2 code1 code0 half ladder
 xcomp vin vss vout tref tclk dec comparator
 

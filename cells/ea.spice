@@ -18,8 +18,8 @@ xmpfs nfix reti nfn vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xmnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet reference for clamp and small sinks
 
 * adaptive bias
-xmns isns isns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 1:500 sense current, 20 uA at 10 mA
-xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ times 25, so 5% of the pass current
+xmns isns isns vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the 1:160 sense current, 62.5 uA at 10 mA, wide so isns stays low in a short
+xmna adp isns vss vss sky130_fd_pr__nfet_01v8 w=78 l=1 ad=22.62 as=22.62 pd=156.58 ps=156.58 $ times 13, so 10% of the pass current as the sense gave before its cascode
 xmnc pa nfix adp vss sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.8 as=16.8 pd=117 ps=117 $ clamp at 29 times the 1 uA reference
 xmpa pa pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ diode, up to 29 uA
 xmpa2 nsum pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ adaptive part into the sum
@@ -71,6 +71,7 @@ xmsa sud inp sut sut sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmsb vss vr sut sut sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ eight times wider, so the fb side carries a ninth at balance
 xmsk sud nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 0.2 uA threshold trips about 50 mV below vref, same L as its reference so the ratio holds cold
 xmsc sud vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ holds the detector off once VOUT is above an nfet threshold, so a load dip never fires it
+xmsh sud isns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ sinks the 0.5 uA detector tail above about 3 mA of pass current, so the detector stays off in a short and in large load steps
 xmsu out sud vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA on the pass gate while fb is low at start-up
 
 * fast pull-down
@@ -87,5 +88,33 @@ xmbl1 bhi bhi bhm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68
 xmbl2 bhm bhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ two short devices, because one 20 um device left ngspice a singular matrix at zero supply
 xmpu out bhi pus vin sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ pulls the pass gate to VIN while bhi is low
 xmpus pus reti vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cut in retention, where bhi is let down
+
+* current limit threshold, VREF across 1.8 Mohm through a buffer
+xmot ot nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 175 nA tail at tt, 52 nA in retention, so the threshold is up within a microsecond of the bias
+xmo1 om inn ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, so the tail keeps 0.1 V under 0.6 V at ss_cold
+xmo2 lg rf ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmom1 om om vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmom2 lg om vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl lg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, dominant pole of the buffer
+xmlf thp lg rf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt follower, so the buffer output stays below VIN at ss_cold with its source at VREF
+xrl1 rf rl1 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm unit, twelve set 0.33 uA from VREF, a flat current where the PTAT bias would move by a fifth
+xrl2 rl1 rl2 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl3 rl2 rl3 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl4 rl3 rl4 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl5 rl4 rl5 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl6 rl5 rl6 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl7 rl6 rl7 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl8 rl7 rl8 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl9 rl8 rl9 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl10 rl9 rl10 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl11 rl10 rl11 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrl12 rl11 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xmtd thp thp vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode of the threshold mirror, short enough to leave the follower its drain headroom at ss_cold
+
+* current limiter
+xmlt lx thp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ threshold, 200 times the diode
+xmlc lx isns vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ sense copy, a seventh of the sense diode's width
+xmld lx lx vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the sense copy above the threshold
+xmlp out lx vin vin sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ times 40 into the gate, so the amplifier's sink at its clamp moves the limit little
 
 .ends ea

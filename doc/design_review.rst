@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode, and rows R5.1, R5.2 and R5.5 from a fourth, of the current limit. The figures in the R5 rows come from the clean-clone run that the README names and from the scratch runs that the design notes record. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - TRIM reached two sets of registers by paths of different length, so a TRIM edge inside the setup window at the slow corner could set the edge detector while the search registers missed it, and no search started. The timing constraints budgeted only DEC and the code pins.
      - moderate
      - TRIM is registered once on the falling edge before the edge detector, and RST_N is released through a two-stage synchroniser on TCLK while its assertion stays asynchronous. ``flow/constraint.sdc`` budgets DEC, TRIM and RST_N against TCLK and the code, HALF and DONE pins on the output side.
-     - ``tests/trim_sar_tb.sv`` (TRIM edges at 28 phases of TCLK, resets at each of the seven falling edges of a search), the ``flow`` rows ``flow_setup_slack`` and ``flow_hold_slack``, and the fault ``logic_half``.
+     - ``tests/diotra_ctl_tb.sv`` (TRIM edges at 28 phases of TCLK, resets at each of the seven falling edges of a search, releases at five phases with the search and the walk leaving reset on one edge), ``tests/trim_sar_tb.sv`` (resets at each falling edge of a search), the ``flow`` rows ``flow_setup_slack`` and ``flow_hold_slack``, and the fault ``logic_half``.
    * - R3.7
      - ``xmpcv`` at 6/2 is no whole number of 4/2 units, so LVS would fail.
      - minor
@@ -187,3 +187,18 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - minor
      - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each. The transient benches were then given print steps that no longer cap ngspice's time step, and the clean-clone CI run on 3be21fc took 16.2 minutes.
      - CI wall time in the README.
+   * - R5.1
+     - The sense finger's drain sat near the amplifier's diode, so in regulation it read the pass current high, most at 1.62 V, and a limiter set for 15 mA in a short could act near 12 mA, where the 10 mA rows keep little margin.
+     - serious
+     - A low-Vt pfet cascode, its gate one Vsg below VOUT from a replica on the bleed current, holds the sense drain at the pass drain in regulation. The ratio errs only in a short, where the cascode runs out of room.
+     - ``short_circuit`` prints ``droop_12ma_pct``, held by the project row ``limit_droop`` at every corner. With the threshold halved in a scratch copy the row failed with 60.4% at tt.
+   * - R5.2
+     - At ss_cold the start-up detector, held off only while the limiter acts, would fire whenever the current fell below the threshold and take turns with the limiter.
+     - serious
+     - ``xmsh`` sinks the detector's tail once the sense current shows about 3 mA of pass current.
+     - ``current_limit`` and ``short_circuit`` print ``short_pp_ma``, held by ``short_circuit_swing``. Without ``xmsh`` in a scratch copy, ``current_limit`` gave 42.1 mA at ss_cold.
+   * - R5.5
+     - A threshold from the PTAT bias alone moves by -22% to +19% over temperature, and VREF across a resistor needs a buffer whose current the retention budget must carry.
+     - moderate
+     - The threshold is VREF across 1.8 Mohm of res_high_po through a buffer, 0.54 uA at tt in the normal mode and 0.40 uA in retention. The limiter has its line in both block-current tables.
+     - ``iq``, ``retention_iq`` and ``iq_parts``, and ``short_circuit_current`` in both modes at every corner.

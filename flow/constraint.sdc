@@ -21,7 +21,7 @@ set_load 0.02 [all_outputs]
 # that the budgets count from. The comparator decides on the rising edge and holds DEC
 # until the next one, so DEC gets a quarter period to settle. TRIM, PGM, RET and RST_N
 # have no fixed phase to TCLK and get the same window. An edge outside it is taken one
-# clock later by the TRIM, PGM or RET registers or by the reset synchronisers.
+# clock later by the TRIM, PGM or RET register or by the reset synchroniser.
 set outside [at_mean_arrival tclk]
 set inputs [get_ports {above trim pgm ret rst_n}]
 set_input_delay {*}$outside -max [expr {0.25 * $period}] $inputs
@@ -37,7 +37,7 @@ set_output_delay {*}$outside -min 0 $outputs
 # Static inputs
 # The fuse bits and RDONE come from static latches of the read path, which settle
 # once at power-up and then hold, and a rising POK reaches the registers only through
-# the reset synchronisers. Their paths are false, and the zero budget only keeps every
+# the reset synchroniser. Their paths are false, and the zero budget only keeps every
 # input constrained.
 set static [get_ports {fuse[*] rdone pok}]
 set_input_delay {*}$outside 0 $static

@@ -28,8 +28,9 @@ module diotra_ctl (
     assign clear_n = rst_n & pok;
 
     // Reset synchroniser
-    // This copies the one inside trim_sar. The two may release one clock apart, which
-    // is harmless because no walk can start before the search has raised DONE.
+    // The search and the walk share this one synchroniser, so they leave reset on the
+    // same falling edge, the second after RST_N and pok are both high. RST_N or pok
+    // clears both stages at once, and the release never meets a recovery window.
     logic [1:0] reset_sync;
     logic       reset_n;
 
@@ -42,19 +43,44 @@ module diotra_ctl (
 
     assign reset_n = reset_sync[1];
 
+    // Input registers
+    // TRIM, PGM and RET have no fixed phase to TCLK. Only these registers sample them,
+    // so an edge inside the setup window is taken one clock late by all the logic
+    // instead of being seen apart by two registers. They reset high, so an input held
+    // high through reset is ignored, and RET is taken on the same edge as TRIM and PGM,
+    // so a TRIM or PGM edge seen with RET high is lost. The first sample is taken on
+    // the third falling edge after RST_N rises.
+    logic trim_registered;
+    logic pgm_registered;
+    logic ret_registered;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim_registered <= 1'b1;
+            pgm_registered  <= 1'b1;
+            ret_registered  <= 1'b1;
+        end else begin
+            trim_registered <= trim;
+            pgm_registered  <= pgm;
+            ret_registered  <= ret;
+        end
+    end
+
     // Binary search
     logic [4:0] search_code;
     logic       search_half;
     logic       search_start;
+    logic       search_armed;
 
     trim_sar search (
         .clk(clk),
-        .rst_n(clear_n),
+        .rst_n(reset_n),
         .start(search_start),
         .above(above),
         .code(search_code),
         .half(search_half),
-        .done(done)
+        .done(done),
+        .armed(search_armed)
     );
 
     // Search since reset
@@ -77,22 +103,6 @@ module diotra_ctl (
     assign fused = fuse[5] & rdone & !searched & search_half;
     assign code  = fused ? fuse[4:0] : search_code;
     assign half  = search_half;
-
-    // Single copies of PGM and RET
-    // They reset high like the TRIM copy, so a PGM held high through reset is ignored.
-    // RET is taken on the same edge as PGM, so a PGM edge seen with RET high is lost.
-    logic pgm_registered;
-    logic ret_registered;
-
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            pgm_registered <= 1'b1;
-            ret_registered <= 1'b1;
-        end else begin
-            pgm_registered <= pgm;
-            ret_registered <= ret;
-        end
-    end
 
     // Program walk
     // walk[0] is an idle clock in which a search that TRIM began together with the
@@ -133,37 +143,26 @@ module diotra_ctl (
     end
 
     // TRIM lock
-    // TRIM is held off the search from the request until it is seen low after the
-    // walk, so the code never moves under a walk and a TRIM edge during one is dropped,
-    // not deferred. The request itself gates TRIM, so that no search can begin after
-    // the idle clock of the walk. RET gates TRIM ahead of the TRIM copy in trim_sar,
-    // which samples both on the same edge, and TRIM seen with RET high locks it
-    // until it falls, so a falling RET never starts a search.
+    // TRIM is held off the search from the request until its copy is taken low on an
+    // edge with no walk running, so the code never moves under a walk and a TRIM edge
+    // during one is dropped, not deferred. walked records that the walk ran while the
+    // present copy was taken, because the copy lags the pin by one clock. The lock takes
+    // the request, so no search can begin after the idle clock of the walk, while a TRIM
+    // taken on the edge of the request still wins. A TRIM copy that is high with RET or
+    // the lock keeps the lock until it falls, so neither a falling RET nor the end of a
+    // walk starts a search.
     logic trim_locked;
+    logic walked;
 
-    assign search_start = trim & !ret & !trim_locked & !request;
-
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
-            trim_locked <= 1'b0;
-        else
-            trim_locked <= request | (trim & ret) | (trim_locked & (walking | trim));
-    end
-
-    // Search armed
-    // The copy and its edge detector repeat those inside trim_sar, which lowers HALF
-    // one clock after it takes TRIM. search_armed covers that clock, so a RET rising
-    // in it does not reach reti just before the first trial.
-    logic start_copy;
-    logic search_armed;
+    assign search_start = trim_registered & !ret_registered & !trim_locked;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            start_copy   <= 1'b1;
-            search_armed <= 1'b0;
+            trim_locked <= 1'b0;
+            walked      <= 1'b0;
         end else begin
-            start_copy   <= search_start;
-            search_armed <= search_start & !start_copy;
+            trim_locked <= request | walking | walked | (trim_registered & (ret_registered | trim_locked));
+            walked      <= walking;
         end
     end
 
@@ -172,7 +171,8 @@ module diotra_ctl (
     // the registers in reset. pok is gated in as well, so a brown-out ends retention
     // before the read path clears rdone. reti can glitch for a gate delay where one
     // hold-off term hands over to the next on a TCLK edge, which happens only with RET
-    // high and TCLK running, on the tester.
+    // high and TCLK running, on the tester. search_armed covers the clock before HALF
+    // falls, so a RET rising in it does not reach reti just before the first trial.
     logic busy;
 
     assign busy = !search_half | search_armed | request | walking;

@@ -9,58 +9,37 @@ module trim_sar (
     input  logic       above,
     output logic [4:0] code,
     output logic       half,
-    output logic       done
+    output logic       done,
+    output logic       armed
 );
 
     // Run every register on the falling edge, so that the comparator decides on the
     // rising edge half a period after the code has moved.
 
-    // Reset synchroniser
-    // RST_N clears both stages at once and is released two falling edges later, so
-    // its release never meets a setup or recovery window of the search registers.
-    logic [1:0] reset_sync;
-    logic       reset_n;
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            reset_sync <= 2'b00;
-        else
-            reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    assign reset_n = reset_sync[1];
-
-    // Single copy of TRIM
-    // TRIM has no fixed phase to TCLK. Only this register samples it, so a TRIM edge
-    // inside its setup window delays the search by one clock instead of losing it.
-    logic start_registered;
-
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
-            start_registered <= 1'b1;
-        else
-            start_registered <= start;
-    end
+    // rst_n and start reach the registers here without being sampled again, so they must
+    // change just after a falling edge, except that rst_n may fall at any time.
+    // diotra_ctl drives them from its reset synchroniser and its input registers.
 
     // Search registers
-    // The edge detector resets high like the TRIM copy, so a search starts only after
-    // TRIM has been seen low. The first sample is taken on the third falling edge
-    // after RST_N rises, and a TRIM edge before it is ignored.
+    // The edge detector resets high, so a search starts only after start has been seen
+    // low. armed marks the clock before a search lowers HALF.
     logic       start_previous;
     logic [4:0] trial;
 
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    assign armed = start & !start_previous;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             start_previous <= 1'b1;
             trial          <= 5'b00000;
             code           <= 5'b10000;
             half           <= 1'b1;
             done           <= 1'b0;
         end else begin
-            start_previous <= start_registered;
+            start_previous <= start;
 
-            // Begin on a rising edge of the TRIM copy, with bit 4 under trial
-            if (start_registered && !start_previous) begin
+            // Begin on a rising edge of start, with bit 4 under trial
+            if (armed) begin
                 trial <= 5'b10000;
                 code  <= 5'b10000;
                 half  <= 1'b0;

@@ -36,6 +36,14 @@ module diotra_ctl_tb;
     int search_ret_edges[] = '{1, 2, 6};
     int walk_ret_edges[] = '{1, 2, 5};
 
+    // TRIM delays after a falling edge around both clock edges (ns)
+    // The whole period puts TRIM right on the next falling edge.
+    realtime edge_delays[] = '{0.001, 1.0, 10.0, 1990.0, 1999.0, 1999.999, 2001.0, 2010.0,
+                                3990.0, 3999.0, 3999.999, 4000.0};
+
+    // Reset assertion and release delays after a falling edge (ns)
+    realtime reset_delays[] = '{0.001, 1000.0, 2000.0, 3999.999, 4000.0};
+
     diotra_ctl dut (
         .clk(clk),
         .rst_n(rst_n),
@@ -280,6 +288,168 @@ module diotra_ctl_tb;
             check(valid_burns == burns_before, {what, ": valid bit never burnt"});
         check(pulses - pulses_before <= $countones(value) + (cut_edge >= 8),
               $sformatf("%s: %0d program pulses before the cut", what, pulses - pulses_before));
+    endtask
+
+    // Raise TRIM a given time after a falling edge (0 < delay <= one period) and follow the search
+    // TRIM is registered on the next falling edge and the search starts one clock later. A TRIM
+    // edge right on a falling edge may be registered one clock later instead, never lost.
+    task automatic search_at_phase(input realtime delay, input int crossing_value);
+        string      what;
+        realtime    edge_time;
+        int         start_edge;
+        int         done_edge;
+        logic [4:0] idle_code;
+        logic       idle_done;
+        what = $sformatf("TRIM %0.3f ns after a falling edge", delay);
+        crossing = crossing_value;
+        start_edge = 0;
+        done_edge = 0;
+
+        @(negedge clk);
+        edge_time = $realtime;
+        idle_code = code;
+        idle_done = done;
+        #(delay);
+        trim = 1'b1;
+
+        // Sample 1 ns after each falling edge, counted from the time of the first one
+        #(edge_time + 2 * HALF_PERIOD + 1 - $realtime);
+        for (int edges = 1; edges <= 10 && done_edge == 0; edges++) begin
+            check_known({what, ": outputs known"});
+            if (start_edge == 0 && half == 1'b0) begin
+                start_edge = edges;
+                check(code == 5'b10000 && done == 1'b0 && pg == 6'b000000, {what, ": start edge"});
+            end else if (start_edge == 0) begin
+                check(code == idle_code && half == 1'b1 && done == idle_done && pg == 6'b000000,
+                      {what, ": outputs held before the search"});
+            end else if (edges < start_edge + 5) begin
+                check(half == 1'b0 && done == 1'b0 && pg == 6'b000000, {what, ": half low and done low while searching"});
+            end else begin
+                done_edge = edges;
+            end
+            if (edges == 3)
+                trim = 1'b0;
+            #(2 * HALF_PERIOD);
+        end
+
+        if (delay < 2 * HALF_PERIOD)
+            check(start_edge == 2, $sformatf("%s: search started on falling edge %0d, expected 2", what, start_edge));
+        else
+            check(start_edge == 2 || start_edge == 3,
+                  $sformatf("%s: search started on falling edge %0d, expected 2 or 3", what, start_edge));
+        check(done_edge == start_edge + 5,
+              $sformatf("%s: done on falling edge %0d, expected %0d", what, done_edge, start_edge + 5));
+        check(done == 1'b1 && half == 1'b1 && code == crossing_value[4:0],
+              $sformatf("%s: done, half high and code %0d at the end", what, crossing_value));
+    endtask
+
+    // Assert RST_N or pok a given time after a falling edge of a search, release it at another phase, then search again
+    // A delay of one whole period puts the assertion or release right on a falling edge.
+    task automatic reset_in_search(input logic by_pok, input int edges_into_search, input realtime assert_delay,
+                                   input realtime release_delay, input int crossing_value);
+        string what;
+        what = $sformatf("%s low %0.3f ns after falling edge %0d of a search, released %0.3f ns after a falling edge",
+                         by_pok ? "pok" : "RST_N", assert_delay, edges_into_search, release_delay);
+        crossing = 31 - crossing_value;
+
+        // Start a search and let it run
+        @(negedge clk);
+        #(HALF_PERIOD);
+        trim = 1'b1;
+        repeat (edges_into_search) @(negedge clk);
+        #(assert_delay);
+        if (by_pok)
+            pok = 1'b0;
+        else
+            rst_n = 1'b0;
+        #0.001;
+        check_reset_state({what, ": reset state at once"});
+        trim = 1'b0;
+
+        // Hold reset over two falling edges
+        repeat (2) @(negedge clk);
+        #(release_delay);
+        check_reset_state({what, ": reset held over falling edges"});
+
+        // Release, then wait out the synchroniser with TRIM low
+        pok = 1'b1;
+        rst_n = 1'b1;
+        for (int edges = 1; edges <= 4; edges++) begin
+            @(negedge clk);
+            #1;
+            check_reset_state($sformatf("%s: idle on falling edge %0d after release", what, edges));
+        end
+
+        search(crossing_value, {what, ": full search after reset"});
+    endtask
+
+    // Release RST_N or pok a given time after a falling edge and check that the search and the walk leave reset together
+    // Both blocks must see the release on the same falling edge, the second after it, or the first or second
+    // for a release right on an edge. The first that the input registers take is the next one, so a TRIM
+    // raised after it starts a search two falling edges later.
+    task automatic leave_reset(input logic by_pok, input realtime release_delay, input int crossing_value);
+        string   what;
+        int      search_edge;
+        int      walk_edge;
+        what = $sformatf("%s released %0.3f ns after a falling edge", by_pok ? "pok" : "RST_N", release_delay);
+        crossing = crossing_value;
+        search_edge = 0;
+        walk_edge = 0;
+
+        // Assert between clock edges and check that both blocks are held at once
+        @(posedge clk);
+        #(HALF_PERIOD / 2);
+        if (by_pok)
+            pok = 1'b0;
+        else
+            rst_n = 1'b0;
+        #0.001;
+        check_reset_state({what, ": in reset"});
+        check(dut.search.rst_n === 1'b0 && dut.reset_n === 1'b0, {what, ": search and walk held at once"});
+
+        // Hold reset over two falling edges, then release
+        repeat (2) @(negedge clk);
+        #(release_delay);
+        pok = 1'b1;
+        rst_n = 1'b1;
+
+        // Find the falling edge on which each block leaves reset
+        for (int edges = 1; edges <= 3 && walk_edge == 0; edges++) begin
+            @(negedge clk);
+            #1;
+            check_reset_state($sformatf("%s: idle on falling edge %0d after release", what, edges));
+            if (search_edge == 0 && dut.search.rst_n === 1'b1)
+                search_edge = edges;
+            if (walk_edge == 0 && dut.reset_n === 1'b1)
+                walk_edge = edges;
+        end
+        if (release_delay < 2 * HALF_PERIOD)
+            check(walk_edge == 2, $sformatf("%s: walk left reset on falling edge %0d, expected 2", what, walk_edge));
+        else
+            check(walk_edge == 1 || walk_edge == 2,
+                  $sformatf("%s: walk left reset on falling edge %0d, expected 1 or 2", what, walk_edge));
+        check(search_edge == walk_edge,
+              $sformatf("%s: search left reset on falling edge %0d, the walk on %0d", what, search_edge, walk_edge));
+
+        // Raise TRIM after the first falling edge that the TRIM register takes
+        @(negedge clk);
+        #1;
+        check_reset_state({what, ": idle on the first edge out of reset"});
+        #(HALF_PERIOD - 1);
+        trim = 1'b1;
+        @(negedge clk);
+        #1;
+        check(code == fused_or_reset_code() && half == 1'b1 && done == 1'b0, {what, ": TRIM registered"});
+        @(negedge clk);
+        #1;
+        check(code == 5'b10000 && half == 1'b0 && done == 1'b0 && pg == 6'b000000,
+              {what, ": search starts two falling edges after TRIM rose"});
+        #(HALF_PERIOD);
+        trim = 1'b0;
+        repeat (5) @(negedge clk);
+        #1;
+        check(done == 1'b1 && half == 1'b1 && code == crossing_value[4:0],
+              $sformatf("%s: done, half high and code %05b at the end", what, crossing_value[4:0]));
     endtask
 
     initial begin
@@ -586,6 +756,28 @@ module diotra_ctl_tb;
             #1;
             check_reti(1'b0, {what, ": RET falls"});
         end
+
+        // Move the TRIM edge through one period of TCLK
+        $display("TRIM edge at every phase of TCLK");
+        for (int step = 1; step <= 16; step++)
+            search_at_phase(step * 250.0, (step * 7 + 3) % 32);
+        foreach (edge_delays[i])
+            search_at_phase(edge_delays[i], (i * 11 + 5) % 32);
+        $display("%0d TRIM phases done, failures so far %0d", 16 + edge_delays.size(), failures);
+
+        // Interrupt a search at each of its falling edges, by RST_N and by pok in turn
+        $display("reset at every step of a search");
+        for (int edges = 1; edges <= 7; edges++)
+            reset_in_search(edges % 2, edges, reset_delays[edges % 5], reset_delays[(edges + 2) % 5], (edges * 9 + 4) % 32);
+        $display("resets during a search done, failures so far %0d", failures);
+
+        // Leave reset at every phase of TCLK, by RST_N and by pok
+        $display("search and walk leave reset together");
+        foreach (reset_delays[i]) begin
+            leave_reset(1'b0, reset_delays[i], (i * 5 + 7) % 32);
+            leave_reset(1'b1, reset_delays[i], (i * 13 + 2) % 32);
+        end
+        $display("releases done, failures so far %0d", failures);
 
         // Follow RET with TCLK stopped and the registers out of reset
         $display("retention with TCLK stopped after a search");

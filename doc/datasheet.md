@@ -159,7 +159,7 @@ The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, 
 | Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. 0.24 uA at tt. |
 | Fuse sense latches | `cells/efuse.spice` | Per bit, a link leg and a 1.5 kohm reference leg of res_generic_po, each with a 10 kohm load, on only while rd is high, and a CMOS latch fed from the two taps. MRG adds 1.7 kohm to the reference. A 50/0.15 um program nfet per link, gated by PG and pok. |
 | Fuse links | `cells/fuse_links.spice` | Six res_generic_po links of 0.5/1.35 um, about 146 ohm at tt. |
-| Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy of TRIM and of PGM, the code select, the program walk, the retention gate and two-stage reset synchronisers. Hardened on sky130hd with the stock OpenROAD flow. |
+| Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy each of TRIM, PGM and RET, the code select, the program walk, the retention gate and a single two-stage reset synchroniser. Hardened on sky130hd with the stock OpenROAD flow. |
 
 The routed logic takes 1,808 um2 of design area at 29% utilisation on its 90 x 90 um die. At the slow and fast corners with a 5% derate its worst setup slack is 496.5 ns and its worst hold slack 0.11 ns, with no routing, DRC or antenna violation (`flow` bench).
 

@@ -32,6 +32,7 @@ Each note records a failure met while designing DIOTRA, its cause and the fix. F
 - **TRIM lost after the reset synchroniser.** Once the release of RST_N passed through two stages, the trim deck's TRIM edge at 7 us fell before the first falling edge on which the logic samples it. The logic took it for a TRIM held high through reset and never searched. TRIM now rises at 15 us in `trim` and `comparator_sar`, and the datasheet asks for TRIM low until the third falling edge after RST_N rises.
 - **Testbench hang.** A release delay computed as the case's delay less 1 ns went negative for a 1 ps case, and Icarus waited forever. The check now runs before the release, and a watchdog ends the testbench after 20 ms with its result lines and a non-zero exit.
 - **Planted logic fault read as a crash.** The testbench ended with `$fatal` when it counted failures, so under the fault `logic_half` the `logic` bench exited with an error and gave no figure, and signoff did not count the fault as caught (first clean-clone run of `.ci/run` with the fault). The testbench now ends normally and prints its counts as figures, and `make test-logic` passes `--require-pass` to the run script to keep a non-zero exit for a failing testbench. Under the fault, `signoff sim signoff/diotra.toml logic` in a patched copy gives failures = 175.
+- **Two reset synchronisers.** `diotra_ctl` and `trim_sar` each released their registers through their own two-stage synchroniser, and `diotra_ctl` repeated the TRIM copy of `trim_sar` to find the armed clock. A release inside the recovery window could let the two resolve one clock apart, and the armed clock could then be missed. `diotra_ctl` now holds the only synchroniser and the only registers of TRIM, PGM and RET. `trim_sar` takes the synchronised reset and the registered start, and reports the armed clock. Because the TRIM copy now lags the pin by a clock, the TRIM lock keeps one more register (`walked`), so that a TRIM edge near the end of a walk is dropped on the same clocks as before. A Yosys bounded check over 50 clocks from reset found the outputs equal to those of the RTL at 6fdb529.
 - **Set-type registers behind clock inverters.** Yosys maps the four registers that reset high to rising-edge `dfstp` cells behind clock inverters, which gives four CTS-0041 warnings. The port budgets therefore take a `dfrtn` clock pin as their reference.
 - **Balanced latch at the operating point.** With the clock stopped, the operating point put the comparator's NAND latch at its balanced state, drawing 45 uA and doubling the quiescent current (92 uA in `iq`, tt). One pull-up of the latch is now wider, so the operating point lands on a stable state (47.5 uA in `iq`, tt).
 
@@ -102,6 +103,19 @@ The fast pull-down `xmfp` is a common-gate device, and `xcf1` and `xcf2` pull it
 | psrr_db at 10 mA (was 37.2) | 37.2 | | | `scratch-ls-final-psrr` |
 
 These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out build/signoff/RUN` runs on the extracted core, with `--corner tt` for `iq` and `psrr`. The earlier figures in parentheses are from the design as it stood, in runs `scratch-ls-0su-t`, `scratch-ls-0su-s` and `scratch-ls-0su-f` of `startup` (`-j 1`) and in runs `base-loop`, `base-iq` and `base-psrr` (`-j 1`) of a copy at the previous commit. To see the fix fail, remove `xmsc` from a copy of the kept circuit. overshoot_mv then rises from 0 to 109.0 mV at tt (undershoot_mv 117.4, release_mv 125.4, run `scratch-ls-fail` in that copy).
+
+## Current limit
+
+The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own diffusion, and a low-Vt pfet cascode holds its drain at the pass drain. The cascode's gate comes from a replica pfet diode from VOUT that carries the bleed current, so the bleed costs nothing more. The limiter in `ea` compares a copy of the sense current with a threshold of VREF across 1.8 Mohm, buffered by an amplifier of 175 nA and mirrored up, and a pfet 40 times the size of the diode that takes the excess pulls the pass gate up. The failures met while sizing it, each from `signoff sim` of `current_limit` (the amplifier and pass device alone) or of the whole circuit:
+
+- **Replica at 1 V of threshold.** The first replica and cascode were pfet_01v8 of 0.5 um, whose threshold read 0.98 V at tt. The replica's gate sat at 0.17 V, and the bleed fell from 10 to 3 uA. Both are now pfet_01v8_lvt, and the bleed's nfet switch sits below its resistor.
+- **Follower out of headroom at ss_cold.** The buffer's nfet follower read 0.78 V of threshold with its source at VREF, and the threshold diode of 0.5/4 um needed 1.21 V, so the follower ran in triode and the flat current fell by a third (0.41 V on the resistor). The follower is now low-Vt and the diode short, and the resistor holds 0.597 V at every corner.
+- **Cascode gate grounded in retention.** A switch that grounded the cascode's gate in retention, where the bleed is off, ran the replica diode from VOUT to ground, and the retention quiescent current rose to 67.4 uA at tt. The switch is gone. With the bleed off the replica holds the gate near VOUT, and the sense keeps its headroom.
+- **Adaptive bias lost with the cascode.** Without the cascode the old sense device's drain sat near 0.5 V, and its short channel over-read the pass current about twofold. With its drain held at the pass drain, the adaptive bias fell from 10% to 6% of the pass current at light load, and the no-load output rose from 1.228 to 1.233 V and the retention output at no load from 0.923 to 0.939 V. The adaptive mirror is now 13 times the sense diode, which gives 10% again and 1.228 V.
+- **Start-up held by the limiter.** Until the threshold was up the limiter saw a threshold of zero, so it held the pass current near 3 mA during power-up, and at ss_cold the output stayed at 0.37 V from 12 to 17.5 us and settled at 19.2 us against 20 us. The buffer's tail was 50 nA into 0.2 pF, and the threshold diode drove 130 um2 of mirror gate. With 175 nA into 0.1 pF and a 0.5 um mirror, start-up takes 15.1 us at ss_cold.
+- **Limit set by the amplifier's sink.** With a 20 : 1 output mirror, the amplifier's 34 uA sink at its clamp in the normal mode against 10 uA in retention set the limit 15% apart in the two modes. A 40 : 1 mirror and a sense copy twice as wide bring the gap to about 10%.
+
+Each part was seen to fail once in a scratch copy. With the limiter's output taken off the gate, `current_limit` gave 192, 103 and 286 mA at tt, ss_cold and ff_hot. Without the detector hold (`xmsh`), the start-up pull-down fought the limiter and gave 29.4, 42.1 and 25.3 mA, so ss_cold missed 30 mA. With the threshold mirror halved, which set the short-circuit current to 12.2 mA, `short_circuit` gave a droop at 12 mA of 60.4% at tt, because the output collapsed against the limit.
 
 ## Model
 
