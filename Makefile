@@ -5,6 +5,7 @@ TEMP ?=
 JOBS ?= $(shell nproc)
 CONFIG := signoff/diotra.toml
 CORE_CONFIG := signoff/refcore.toml
+LOOP_CONFIG := signoff/loop.toml
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 
@@ -39,7 +40,7 @@ build/logic/trim_sar: rtl/trim_sar.sv
 flow:
 	bash flow/run.sh
 
-# drawn reference core, leaf cells and the top for the plot
+# drawn leaf cells, and the reference core's top for the plot
 # Redrawn on every call, because a planted fault patches the script in a copied tree.
 layout:
 	$(LAYOUT_PYTHON) layout/refcore.py
@@ -50,6 +51,7 @@ layout-plot: layout
 # LVS match and extracted netlists in build/extracted
 extract: layout
 	signoff extract $(CORE_CONFIG) ref ladder
+	signoff extract $(LOOP_CONFIG) ea pass
 
 # every bench at one corner
 sim: logic layout
@@ -77,15 +79,17 @@ test-measure:
 test-logic:
 	bash tests/run_trim_sar_tb.sh --require-pass
 
-# The drawn core's run goes alongside the whole circuit's, on two of the cores, and
-# its log is printed once both have ended.
+# The drawn core's and the drawn loop's runs go alongside the whole circuit's, on two
+# of the cores, and their logs are printed once all three have ended.
 signoff: logic layout
 	mkdir -p build
-	signoff run $(CORE_CONFIG) -j 2 > build/refcore.log 2>&1 & core=$$!; \
+	signoff run $(CORE_CONFIG) -j 1 > build/refcore.log 2>&1 & core=$$!; \
+	signoff run $(LOOP_CONFIG) -j 1 > build/loop.log 2>&1 & loop=$$!; \
 	signoff run $(CONFIG) -j $(JOBS); whole=$$?; \
 	wait $$core; drawn=$$?; \
-	cat build/refcore.log; \
-	test $$whole = 0 && test $$drawn = 0
+	wait $$loop; looped=$$?; \
+	cat build/refcore.log build/loop.log; \
+	test $$whole = 0 && test $$drawn = 0 && test $$looped = 0
 
 # model trim-yield record at every corner, outside CI
 YIELD_RUN := build/signoff/yield-model

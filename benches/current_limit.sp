@@ -13,7 +13,7 @@ xea vin 0 fb vref vret gate vout ibn isns reti ea
 xpass vin 0 gate vout vout dtop dbot isns reti pass
 rtree_top dtop fb 6.72k
 rtree_bottom fb dbot 6.72k
-cw_gate gate 0 200f $ estimated wire load, as in diotra_analog
+cw_gate gate 0 30f $ estimated wire load, as in diotra_analog
 cw_fb fb 0 30f $ estimated wire load, as in diotra_analog
 cw_vout vout 0 300f $ estimated wire load, as in diotra_analog
 

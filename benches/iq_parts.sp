@@ -20,7 +20,7 @@ xea vin_ea 0 fb vref vret gate vout ibn isns reti ea
 xpass vin_pass 0 gate vout vout dtop dbot isns reti pass
 xladder vin_ladder 0 dtop dbot fb vin 0 0 0 0 vin ladder
 xcomp vin_comp 0 vout tref 0 dec comparator
-cw_gate gate 0 200f $ estimated wire load, as in diotra_analog
+cw_gate gate 0 30f $ estimated wire load, as in diotra_analog
 cw_fb fb 0 30f $ estimated wire load, as in diotra_analog
 cw_vref vref 0 50f $ estimated wire load, as in diotra_analog
 cw_vret vret 0 50f $ estimated wire load, as in diotra_analog

@@ -17,7 +17,7 @@ xea vin 0 fbx vref vret gate vout ibn isns lo ea
 xpass vin 0 gate vout vout dtop dbot isns lo pass
 xladder vin 0 dtop dbot fb hi lo lo lo lo hi ladder
 xcomp vin 0 vout tref tclk dec comparator
-cw_gate gate 0 200f $ estimated wire load, as in diotra_analog
+cw_gate gate 0 30f $ estimated wire load, as in diotra_analog
 cw_fb fb 0 30f $ estimated wire load, as in diotra_analog
 cw_vref vref 0 50f $ estimated wire load, as in diotra_analog
 cw_vret vret 0 50f $ estimated wire load, as in diotra_analog

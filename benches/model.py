@@ -68,7 +68,7 @@ rref vref_source vref {VREF_SOURCE_RESISTANCE}
 xea vin 0 fb vref vret_cell gate vout ibn isns 0 ea
 xpass vin 0 gate vout vout dtop dbot isns 0 pass
 {ladder}
-cw_gate gate 0 200f
+cw_gate gate 0 30f
 cw_fb fb 0 30f
 cw_vref vref 0 50f
 cw_vout vout 0 300f

@@ -9,7 +9,7 @@ xladder vin vss dtop dbot fb code4 code3 code2 code1 code0 half ladder
 xcomp vin vss vout tref tclk dec comparator
 
 * estimated wire loads
-cw_gate gate vss 200f $ estimated wire load, pass gate across the 1600 um device
+cw_gate gate vss 30f $ estimated wire load, gate route from ea to pass
 cw_fb fb vss 30f $ estimated wire load, tree root to the input pair
 cw_vref vref vss 50f $ estimated wire load, reference to the amplifier
 cw_vret vret vss 50f $ estimated wire load, retention tap to the amplifier

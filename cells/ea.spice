@@ -25,6 +25,7 @@ xmpa pa pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.
 xmpa2 nsum pa vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ adaptive part into the sum
 xmpf2 nfs ibn vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed 1 uA into the sum
 xmpf2s nsum reti nfs vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in retention, where the adaptive part alone sets the tail
+xmpft nsum ibn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 0.1 uA floor kept in retention, so the amplifier can always lift the gate; without it the cascoded sense reads nothing with the pass device in triode, and VOUT can rest at VIN
 xmnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ It from 1 to 30 uA, moderate inversion at the top
 
 * tail bias

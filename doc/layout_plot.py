@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reference core layout plot"""
+"""Layout plots of the drawn blocks"""
 
 import os
 import sys
@@ -8,24 +8,24 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "refcore.gds"
+LAYOUT = ROOT / "build" / "layout"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-OUT = ROOT / "doc" / "refcore.png"
+
+# Cell, image width and height in pixels
+PLOTS = [("refcore", 1000, 540), ("ea", 700, 1000), ("pass", 600, 1000)]
 
 # Show the layers that carry the drawing, leave markers and labels out
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (86, 20)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (86, 20), (89, 44)}
 
 
-def main():
-    for path in (GDS, PROPERTIES):
-        if not path.is_file():
-            sys.exit(f"layout_plot: {path} is missing; run 'make layout' first")
-
+def plot(cell, width, height):
+    gds = LAYOUT / f"{cell}.gds"
+    out = ROOT / "doc" / f"{cell}.png"
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(GDS), str(PROPERTIES), True)
+    view.load_layout(str(gds), str(PROPERTIES), True)
     view.max_hier()
 
     # Hide everything but the main layers
@@ -37,8 +37,17 @@ def main():
         layer.next()
 
     view.zoom_fit()
-    view.save_image(str(OUT), 1000, 540)
-    print(f"layout_plot: wrote {OUT.relative_to(ROOT)} from {GDS.relative_to(ROOT)}")
+    view.save_image(str(out), width, height)
+    print(f"layout_plot: wrote {out.relative_to(ROOT)} from {gds.relative_to(ROOT)}")
+
+
+def main():
+    paths = [LAYOUT / f"{cell}.gds" for cell, _, _ in PLOTS] + [PROPERTIES]
+    for path in paths:
+        if not path.is_file():
+            sys.exit(f"layout_plot: {path} is missing; run 'make layout' first")
+    for cell, width, height in PLOTS:
+        plot(cell, width, height)
 
 
 if __name__ == "__main__":

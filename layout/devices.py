@@ -322,3 +322,166 @@ def spine(canvas, x, points):
     canvas.vwire("met3", x, ys[0] - SPINE / 2, ys[-1] + SPINE / 2, SPINE)
     for y in ys:
         canvas.via2(x, y)
+
+
+# MIM capacitors (sky130_fd_pr__cap_mim_m3_1) and their met4 straps
+
+LAYERS.update({"capm": (89, 44), "via3": (70, 44), "met4": (71, 20), "met4_label": (71, 5)})
+
+VIA3 = 0.2
+MIM_SPACE = 1.2
+MIM_MARGIN = 0.3
+MIM_TAB = 1.6
+MIM_VIA3_SPACE = 1.8
+STRAP = 1.0
+
+
+def mim_bank(canvas, x, y, w, l, columns, rows):
+    """A grid of w by l capm units on one met3 bottom plate, all under one met4 top plate.
+
+    The bottom plate reaches MIM_TAB further left than the units, where mim_bottom_strap()
+    lands. Returns the boxes of the units and of the whole bank.
+    """
+    left = x + MIM_TAB
+    units = []
+    for i in range(columns):
+        for j in range(rows):
+            ux, uy = left + i * (w + MIM_SPACE), y + MIM_MARGIN + j * (l + MIM_SPACE)
+            canvas.box("capm", ux, uy, ux + w, uy + l)
+            canvas.cuts("via3", ux, uy, ux + w, uy + l, VIA3, MIM_VIA3_SPACE, margin=0.5)
+            units.append((snap(ux), snap(uy), snap(ux + w), snap(uy + l)))
+    right = left + columns * w + (columns - 1) * MIM_SPACE
+    top = y + MIM_MARGIN + rows * l + (rows - 1) * MIM_SPACE
+    canvas.box("met4", left, y + MIM_MARGIN, right, top)
+    canvas.box("met3", x, y, right + MIM_MARGIN, top + MIM_MARGIN)
+    return units, (snap(x), snap(y), snap(right + MIM_MARGIN), snap(top + MIM_MARGIN))
+
+
+def mim_top_strap(canvas, bank, x_to, y):
+    """A met4 strap from the left edge of a bank's top plate to x_to at height y."""
+    canvas.hwire("met4", x_to, bank[0] + MIM_TAB + 0.1, y, STRAP)
+
+
+def mim_bottom_strap(canvas, bank, x_to, y):
+    """A met4 strap from x_to to via3 contacts on the bottom plate's tab at height y."""
+    x0, x1 = bank[0] + 0.15, bank[0] + 0.75
+    canvas.box("met4", x0, y - STRAP / 2, x1, y + STRAP / 2)
+    canvas.cuts("via3", x0, y - STRAP / 2, x1, y + STRAP / 2, VIA3, VIA3, margin=0.1)
+    canvas.hwire("met4", x_to, x1, y, STRAP)
+
+
+def via3_landing(canvas, x, y):
+    """via3 from a met3 spine at x up to a met4 strap at height y.
+
+    The spine is only 0.07 wider than the cut on each side, so its pad runs on along the
+    spine to meet the 0.09 enclosure that via3.5 wants on two opposite edges.
+    """
+    canvas.box("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
+    canvas.box("met3", x - SPINE / 2, y - 0.3, x + SPINE / 2, y + 0.3)
+    canvas.box("met4", x - 0.5, y - STRAP / 2, x + 0.5, y + STRAP / 2)
+
+
+# Flanked sense finger, via ladders and single MIM units
+
+VIA1_SPACE = 0.17
+STACK_STEP = 0.6
+UPPER_PAD = 0.5
+MIM_CUT_SPACE = 0.2
+MIM_CUT_INSET = 0.3
+MIM_TOP_INSET = 0.1
+DUMMY_BAR = (0.36, 0.72)
+
+
+def strip_column(canvas, cx, y, w):
+    """Contacts, li and met1 down one source or drain column, as Mos draws them."""
+    count = max(1, int((w - 0.08 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
+    span = count * CONTACT + (count - 1) * CONTACT_SPACE
+    bottom = down(y + (w - span) / 2)
+    for k in range(count):
+        y0 = bottom + k * (CONTACT + CONTACT_SPACE)
+        canvas.box("licon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
+    mcons = max(1, int((span + 0.16 + MCON_SPACE) / (CONTACT + MCON_SPACE) + 1e-6))
+    mspan = mcons * CONTACT + (mcons - 1) * MCON_SPACE
+    mbottom = down(y + (w - mspan) / 2)
+    for k in range(mcons):
+        y0 = mbottom + k * (CONTACT + MCON_SPACE)
+        canvas.box("mcon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
+    canvas.box("li", cx - CONTACT / 2, min(bottom - 0.08, mbottom), cx + CONTACT / 2, max(bottom + span + 0.08, mbottom + mspan))
+    canvas.box("met1", cx - DROP / 2, min(mbottom - 0.06, y), cx + DROP / 2, max(mbottom + mspan + 0.06, y + w))
+
+
+class FlankedFinger:
+    """One finger between two dummy gates on its own strip of diffusion.
+
+    Columns from the left: outer dummy side, source, drain, outer dummy side.
+    The live gate has its contact straight above the strip. The two dummy
+    gates run down to a poly bar under the strip that ends in a pad beyond
+    its right end, clear of the live gate's lower end.
+    """
+
+    def __init__(self, canvas, x, y, kind, w, l):
+        self.w, self.l = w, l
+        self.length = 2 * SD + 3 * l + 2 * SD_INNER
+        canvas.box("diff", x, y, x + self.length, y + w)
+
+        # Gates
+        pitch = l + SD_INNER
+        starts = [x + SD + k * pitch for k in range(3)]
+        live = starts[1] + l / 2
+        runner = y + w + 0.325
+        canvas.box("poly", starts[1], y - 0.13, starts[1] + l, runner + 0.135)
+        canvas.poly_contact(live, runner)
+        canvas.mcon(live, runner, pad=False)
+        self.gate = (snap(live), snap(runner))
+
+        bar = (y - DUMMY_BAR[1], y - DUMMY_BAR[0])
+        pad_x = x + self.length + 0.45
+        for gx in (starts[0], starts[2]):
+            canvas.box("poly", gx, bar[0], gx + l, y + w + 0.13)
+        canvas.box("poly", starts[0], bar[0], pad_x + 0.165, bar[1])
+        pad_y = (bar[0] + bar[1]) / 2
+        canvas.poly_contact(pad_x, pad_y)
+        canvas.mcon(pad_x, pad_y, pad=False)
+        self.dummy_gate = (snap(pad_x), snap(pad_y))
+
+        # Source and drain columns
+        centres = [x + SD / 2, starts[0] + l + SD_INNER / 2, starts[1] + l + SD_INNER / 2, x + self.length - SD / 2]
+        self.columns = [snap(cx) for cx in centres]
+        for cx in self.columns:
+            strip_column(canvas, cx, y, w)
+
+        implant = "nsdm" if kind == "n" else "psdm"
+        canvas.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + w + 0.125)
+        self.bbox = (x, bar[0], pad_x + 0.165, runner + 0.165)
+
+
+def via1_column(canvas, x, y0, y1):
+    """A column of via1 cuts on a met1 drop where it meets a met2 strap."""
+    return canvas.cuts("via1", x - VIA1 / 2, y0, x + VIA1 / 2, y1, VIA1, VIA1_SPACE, margin=0.1)
+
+
+def via3_pad(canvas, x, y):
+    half = VIA3 / 2
+    canvas.box("via3", x - half, y - half, x + half, y + half)
+    for layer in ("met3", "met4"):
+        canvas.box(layer, x - UPPER_PAD / 2, y - UPPER_PAD / 2, x + UPPER_PAD / 2, y + UPPER_PAD / 2)
+
+
+def via_ladder(canvas, x, y, top, step=STACK_STEP):
+    """Climb from met1 at (x, y) to met<top>, each via one step right of the one below; return the x of the top via."""
+    vias = {1: canvas.via1, 2: canvas.via2, 3: lambda x, y: via3_pad(canvas, x, y)}
+    for level in range(1, top):
+        if level > 1:
+            canvas.hwire(f"met{level}", x - step - 0.1, x + 0.1, y, 0.3 if level == 2 else UPPER_PAD)
+        if level == 2:
+            canvas.box("met3", x - UPPER_PAD / 2, y - UPPER_PAD / 2, x + UPPER_PAD / 2, y + UPPER_PAD / 2)
+        vias[level](x, y)
+        x = snap(x + step)
+    return snap(x - step)
+
+
+def mim_unit(canvas, x, y, w, l):
+    """One cap_mim_m3_1 top plate with its via3 field and met4; the met3 bottom plate is drawn by the caller."""
+    canvas.box("capm", x, y, x + w, y + l)
+    canvas.cuts("via3", x, y, x + w, y + l, VIA3, MIM_CUT_SPACE, margin=MIM_CUT_INSET)
+    canvas.box("met4", x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + w - MIM_TOP_INSET, y + l - MIM_TOP_INSET)

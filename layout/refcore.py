@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference core layout"""
 
+import importlib
 import sys
 from pathlib import Path
 
@@ -9,8 +10,12 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import ea  # noqa: E402
 import ladder  # noqa: E402
 import ref  # noqa: E402
+
+# The module name is a Python keyword, so it cannot be imported by a statement
+pass_device = importlib.import_module("pass")
 
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build" / "layout"
 GAP = 5.0
@@ -26,7 +31,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     # Draw each leaf on its own
-    for module in (ref, ladder):
+    for module in (ref, ladder, ea, pass_device):
         layout = new_layout()
         cell = module.draw(layout)
         path = OUT / f"{cell.name}.gds"

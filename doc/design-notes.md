@@ -115,6 +115,8 @@ The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own d
 - **Start-up held by the limiter.** Until the threshold was up the limiter saw a threshold of zero, so it held the pass current near 3 mA during power-up, and at ss_cold the output stayed at 0.37 V from 12 to 17.5 us and settled at 19.2 us against 20 us. The buffer's tail was 50 nA into 0.2 pF, and the threshold diode drove 130 um2 of mirror gate. With 175 nA into 0.1 pF and a 0.5 um mirror, start-up takes 15.1 us at ss_cold.
 - **Limit set by the amplifier's sink.** With a 20 : 1 output mirror, the amplifier's 34 uA sink at its clamp in the normal mode against 10 uA in retention set the limit 15% apart in the two modes. A 40 : 1 mirror and a sense copy twice as wide bring the gap to about 10%.
 
+- **A second state in retention.** With the sense drain held at the pass drain, the sense current vanishes when the pass device runs in deep triode. In retention the amplifier's fixed tail is off, so its tail then vanishes too, and nothing lifts the gate. The retention bench's DC sweep at 1 mA on the drawn loop landed on that state at 40 C, with VOUT at 1.797 V, the gate at 0.22 V and FB at 0.91 V, while its neighbours at 35 and 45 C regulated at 0.902 V (`signoff sim` on the drawn blocks, tt). A 0.1 uA floor of the tail from the reference's bias (`xmpft`), kept in retention, removes it. The same sweep then stays between 0.9012 and 0.9045 V, and the retention quiescent current rises from 18.05 to 18.41 uA at tt.
+
 Each part was seen to fail once in a scratch copy. With the limiter's output taken off the gate, `current_limit` gave 192, 103 and 286 mA at tt, ss_cold and ff_hot. Without the detector hold (`xmsh`), the start-up pull-down fought the limiter and gave 29.4, 42.1 and 25.3 mA, so ss_cold missed 30 mA. With the threshold mirror halved, which set the short-circuit current to 12.2 mA, `short_circuit` gave a droop at 12 mA of 60.4% at tt, because the output collapsed against the limit.
 
 ## Model
@@ -138,6 +140,18 @@ The reference core is drawn by `layout/refcore.py` from the shapes in `layout/de
 - **Switches far from a tap (LU.2, Magic only).** The switches of the third and fourth tree levels lay more than 15 um from every substrate tap. A p tap strip now crosses the tree under the third level.
 
 The `ref` cell passed both decks and LVS on its first run. LVS drops the dummy transistors and the dummy resistor strips as shorted devices, and merges the two straight segments of `xr` into one 170 um resistor.
+
+The amplifier and the pass device are drawn by `layout/ea.py` and `layout/pass.py` over the same shapes, with the MIM units, the flanked sense finger and the via ladders added to `layout/devices.py`. Both passed the two DRC decks and LVS in `signoff run signoff/loop.toml` after these fixes:
+
+- **Diffusion far from a tap (LU.2, LU.3, Magic only).** One ring for all the nfets and one for all the pfets of `ea` left diffusion more than 15 um from a tap. `ea` now has seven rings of at most two rows each: three on VSS and four n-wells on VIN, `tail` and `sut`.
+- **Ring contacts near the tap edge (licon.7, Magic only).** The shared tap ring can end its side contacts 0.115 um from the tap edge. `ea.py` widens each ring so its contacts sit centred, and the shared function is unchanged.
+- **`pass` is a Python keyword.** `layout/refcore.py` loads `layout/pass.py` through `importlib`.
+
+The KLayout deck runs with its front-end section off, as signoff sets it, and that section holds the deck's capm rules, so only Magic's MIM rules judge the units. The deck's capm.10 (a capm must not straddle n-well, diffusion, tap, poly, li or met1) was read but not run, and the units, which sit over the amplifier's wiring, were not checked against it.
+
+### Figures moved by the drawn loop
+
+With `ea` and `pass` extracted, the unity-gain frequency at 10 mA fell by about a fifth (1.30 to 1.03 MHz at tt) and the phase margin rose by 2 to 3 deg. The load-step undershoot rose by 6 mV (129.7 to 135.2 mV at ff_hot), the overshoot after the release by 14 mV, and the supply rejection at 10 kHz fell by about 2 dB (36.95 to 34.70 dB at ss_cold). The reference start-up in the whole circuit took 1.4 to 2.3 us longer, and the start-up with 10 mA 0.3 to 1.3 us longer. The extraction adds the wiring of the gate across the 160 fingers and the bottom-plate capacitance of the Miller and feed-forward units, which the schematic's single 200 fF estimate did not hold. These figures come from `signoff sim signoff/diotra.toml` on the drawn blocks against the clean-clone run on 09cfc5e. The current limit of the amplifier and pass device alone moved from 21.3, 18.5 and 22.1 mA on the schematics to 22.2, 18.9 and 23.3 mA on the extraction, at tt, ss_cold and ff_hot.
 
 ## Temperature under mismatch
 
