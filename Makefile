@@ -17,7 +17,7 @@ corner_ff_hot := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error unknown corner '$(CORNER)'; known corners: tt, ss (ss_cold), ff (ff_hot)))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator fuse_read fuse_startup retention retention_iq retention_loop retention_exit retention_step short_circuit logic ladder_tree ref_temp comparator_sar por efuse iq_parts current_limit
+BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator fuse_read fuse_startup retention retention_iq retention_loop retention_exit retention_step short_circuit droop logic ladder_tree ref_temp comparator_sar por efuse iq_parts current_limit
 # These probe device currents, which only the schematic names
 SCHEMATIC_BENCHES := ref_cell_start
 

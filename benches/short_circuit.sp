@@ -33,24 +33,15 @@ iload_final vout_final 0 1m
 cload_final vout_final 0 200p
 xfinal vfinal 0 vout_final tref 0 dec_final vfinal 0 0 vfinal 0 vfinal reti_final diotra_analog
 
-* The output at 1.62 V and 1 and 12 mA, from DC solutions in the normal mode
-vlow vlow 0 1.62
-iload_1ma vout_1ma 0 1m
-iload_12ma vout_12ma 0 12m
-xload_1ma vlow 0 vout_1ma tref 0 dec_1ma vlow 0 0 vlow 0 vlow 0 diotra_analog
-xload_12ma vlow 0 vout_12ma tref 0 dec_12ma vlow 0 0 vlow 0 vlow 0 diotra_analog
-
 * running state for the DC solutions
 .nodeset v(vout_final)={1.2 - 0.3*retention} v(xfinal.vref)=0.6 v(xfinal.xref.ng)=0.55 v(xfinal.xref.pg)=0.75 v(xfinal.xref.r)=0.065 v(xfinal.xref.a2)=0.71 v(xfinal.xref.x2)=0.17 v(xfinal.xref.raw)=0.75 v(xfinal.xref.s)=0
-.nodeset v(vout_1ma)=1.2 v(xload_1ma.vref)=0.6 v(xload_1ma.xref.ng)=0.55 v(xload_1ma.xref.pg)=0.75 v(xload_1ma.xref.r)=0.065 v(xload_1ma.xref.a2)=0.71 v(xload_1ma.xref.x2)=0.17 v(xload_1ma.xref.raw)=0.75 v(xload_1ma.xref.s)=0
-.nodeset v(vout_12ma)=1.2 v(xload_12ma.vref)=0.6 v(xload_12ma.xref.ng)=0.55 v(xload_12ma.xref.pg)=0.75 v(xload_12ma.xref.r)=0.065 v(xload_12ma.xref.a2)=0.71 v(xload_12ma.xref.x2)=0.17 v(xload_12ma.xref.raw)=0.75 v(xload_12ma.xref.s)=0
 
-.save v(vout) i(vsink) v(vout_final) v(vout_1ma) v(vout_12ma) v(xdut.reti)
+.save v(vout) i(vsink) v(vout_final) v(xdut.reti)
 
 .control
 * The logic's simulation runs once in a session, so the DC values are those of the
 * forced copies at time zero of the transient.
-tran 50n 60u
+tran 50n 52u
 wrdata vout.txt v(vout)
 wrdata short.txt i(vsink) v(vout)
 
@@ -62,12 +53,6 @@ let short_ma = 1e3*short_end
 let short_pp_ma = 1e3*(short_max - short_min)
 echo "short_ma = $&short_ma"
 echo "short_pp_ma = $&short_pp_ma"
-
-* output at 12 mA against 1 mA at 1.62 V
-let vout_low_1ma = v(vout_1ma)[0]
-let vout_low_12ma = v(vout_12ma)[0]
-let droop_12ma_pct = 100*(vout_low_1ma - vout_low_12ma)/vout_low_1ma
-echo "droop_12ma_pct = $&droop_12ma_pct"
 
 * the mode through the run, which must follow RET
 meas tran reti_v find v(xdut.reti) at=29.9u
