@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("ea", "pass", "comparator", "por", "efuse", "fuse_links")
+BLOCKS = ("comparator", "por", "efuse", "fuse_links")
 
 # Wells, taps, guard rings and routing double the device footprint of a hand-drawn analog block
 OVERHEAD = 2.0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode, and rows R5.1, R5.2 and R5.5 from a fourth, of the current limit. The figures in the R5 rows come from the clean-clone run that the README names and from the scratch runs that the design notes record. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode, and rows R5.1, R5.2, R5.5, R5.6 and R5.7 from a fourth, of the current limit and the drawn loop. The figures in the R5 rows come from the clean-clone run that the README names and from the scratch runs that the design notes record. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
    * - R4.11
      - The retention benches and their fault add more CPU time than planned.
      - minor
-     - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each. The transient benches were then given print steps that no longer cap ngspice's time step, and the clean-clone CI run on 3be21fc took 16.2 minutes.
+     - The entry, exit and step benches were shortened to 70 us or less after a first run took 8 to 9 minutes each. The transient benches were then given print steps that no longer cap ngspice's time step, and the clean-clone CI run on 3be21fc took 16.2 minutes, and the one on 6797d24, with the drawn loop, 27.1 minutes.
      - CI wall time in the README.
    * - R5.1
      - The sense finger's drain sat near the amplifier's diode, so in regulation it read the pass current high, most at 1.62 V, and a limiter set for 15 mA in a short could act near 12 mA, where the 10 mA rows keep little margin.
@@ -202,3 +202,13 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - moderate
      - The threshold is VREF across 1.8 Mohm of res_high_po through a buffer, 0.54 uA at tt in the normal mode and 0.40 uA in retention. The limiter has its line in both block-current tables.
      - ``iq``, ``retention_iq`` and ``iq_parts``, and ``short_circuit_current`` in both modes at every corner.
+   * - R5.6
+     - Three new analog configurations and the extracted loop in every whole-circuit bench could take the CI run past 30 minutes, and faults on drawn blocks would patch their scripts without redrawing them.
+     - moderate
+     - ``signoff/loop.toml`` runs alongside ``refcore.toml`` and ``diotra.toml``, and ``ea_pair_size``, ``ret_tap`` and ``pass_sense_fingers`` patch the schematic and the layout script alike and rebuild with ``make layout``.
+     - CI wall time in the README, and every fault caught.
+   * - R5.7
+     - With diffusion shared along a row, the gate beyond a single sense finger's drain would also run from VIN to ``isns``, which is the planted two-finger slip.
+     - minor
+     - The sense finger sits on its own diffusion between two dummy gates tied to VIN, drawn by ``FlankedFinger`` in ``layout/devices.py``.
+     - ``lvs`` in ``signoff/loop.toml``, and the fault ``pass_sense_fingers``, which joins the drain-side dummy gate to the live gate and fails ``current_limit``.

@@ -1,6 +1,6 @@
 # DIOTRA
 
-DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current.
+DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current. A current limit holds a short of the output between 15 and 30 mA in both modes.
 
 ```
  VIN ──┬──────────────┬───────────────────────┐
@@ -27,55 +27,61 @@ DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turn
                   └─────────┘  PG    └────────────┘
 ```
 
-The reference is the sum of the gate-source voltage of one subthreshold nfet_01v8, which falls with temperature, and the difference of gate-source voltages of two subthreshold devices of unequal W/L, which rises with it. The sum is set where its drift is zero and scaled to about 0.6 V by a 3 : 12 divider. The reference and the trim ladder form the drawn reference core, `refcore`, which a klayout.db script draws from plain shapes and which every whole-circuit figure below simulates as Magic extracts it.
+The reference is the sum of the gate-source voltage of one subthreshold nfet_01v8, which falls with temperature, and the difference of gate-source voltages of two subthreshold devices of unequal W/L, which rises with it. The sum is set where its drift is zero and scaled to about 0.6 V by a 3 : 12 divider. The reference and the trim ladder form the drawn reference core, `refcore`, and the amplifier and the pass device the drawn loop. klayout.db scripts draw all four from plain shapes, and every whole-circuit figure below simulates them as Magic extracts them.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 3be21fc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml` side by side and took 16.2 minutes on 8 cores. The commits after it changed only documents, plots and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference and the ladder are Magic's extraction of their drawing, with capacitance only, and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit 6797d24, which ran `signoff run signoff/refcore.toml`, `signoff run signoff/loop.toml` and `signoff run signoff/diotra.toml` side by side and took 27.1 minutes on 8 cores. The commits after it changed only documents, plots and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row the reference, the ladder, the amplifier and the pass device are Magic's extraction of their drawing, with capacitance only, and the comparator and the read path are schematics with estimated wire loads and junction areas. The routes between blocks keep estimated wire loads. signoff labels such rows "met on the schematic" because part of the circuit is still schematic. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2005 V | 1.1990 V | extracted core | met |
-| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1942 to 1.2073 V over all 30 samples | | | extracted core | met |
-| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V | extracted core | met |
-| Highest output, same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V | extracted core | met |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 117.8 mV | 93.5 mV | 132.4 mV | extracted core | met |
-| Overshoot during the rising step, and after the release | | 0, 121.1 mV | 0, 104.5 mV | 0, 128.8 mV | extracted core | |
-| Phase margin at 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg | extracted core | met |
-| Unity-gain frequency at 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz | extracted core | |
-| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB | extracted core | met |
-| Reference rejection at 10 kHz | | 54.6 dB | 54.6 dB | 55.6 dB | extracted core | |
-| Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 49.0 uA | | | extracted core | met |
-| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 11.33 us | 13.20 us | 9.32 us | extracted core | met |
-| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 11.25 us | 13.11 us | 9.26 us | extracted core, schematic read path | met |
+| Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2007 V | 1.1990 V | extracted core and loop | met |
+| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1933 to 1.2066 V over all 30 samples | | | extracted core and loop | met |
+| Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V | extracted core and loop | met |
+| Highest output, same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V | extracted core and loop | met |
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 122.7 mV | 100.9 mV | 135.1 mV | extracted core and loop | met |
+| Overshoot during the rising step, and after the release | | 0, 130.5 mV | 0, 117.7 mV | 0, 135.6 mV | extracted core and loop | |
+| Phase margin at 0.1 and 10 mA | at least 45 deg | 92.4, 97.4 deg | 95.6, 97.9 deg | 88.8, 96.8 deg | extracted core and loop | met |
+| Unity-gain frequency at 0.1 and 10 mA | | 0.36, 1.04 MHz | 0.33, 0.89 MHz | 0.41, 1.20 MHz | extracted core and loop | |
+| Supply rejection at 10 kHz and 10 mA | at least 34 dB | 36.2 dB | 34.8 dB | 37.7 dB | extracted core and loop | met |
+| Reference rejection at 10 kHz | | 53.7 dB | 53.2 dB | 54.6 dB | extracted core and loop | |
+| Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 50.7 uA | | | extracted core and loop | met |
+| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 12.96 us | 16.37 us | 10.63 us | extracted core and loop | met |
+| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 12.91 us | 16.29 us | 10.57 us | extracted core and loop, schematic read path | met |
 | Fuse read errors, two patterns, 10 us and 100 us ramps, brown-out, PG high through the ramp, margin read | 0 | 0, and 0 in 10 mismatch samples | 0 | 0 | schematic `por`, `efuse` | met |
 | Rising and falling trip point of pok, 1 ms ramps | rising 1.0 to 1.5 V, hysteresis at least 50 mV | 1.259, 1.184 V | 1.402, 1.318 V | 1.118, 1.044 V | schematic `por` | met |
 | Width of rd, pok to the end of rd, 10 us ramp | 0.5 to 2 us, at most 2 us | 1.09, 1.09 us | 1.17, 1.18 us | 1.01, 1.02 us | schematic `por` | met |
 | Largest link current during the read, supply current of `por` and the latches after it | at most 0.5 mA, at most 1.1 uA at tt | 0.162 mA, 0.24 uA | 0.157 mA, 0.20 uA | 0.165 mA, 0.95 uA | schematic `por`, `efuse` | met |
-| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.9 us | 3.9 us | 1.7 us | extracted core | met |
-| Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | extracted core | met (settled before the ramp ends) |
+| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.8 us | 4.2 us | 3.7 us | extracted core and loop | met |
+| Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | extracted core and loop | met (settled before the ramp ends) |
 | Drawn reference alone within 1% after a 10 us ramp ends | at most 10 us | 0.28 us | 2.06 us | 0.18 us | extracted `ref` | met |
 | DRC (KLayout and Magic) and LVS of `ref` and `ladder` | no error, match | | | | layout | met |
-| Retention output, -40 to 85 C, 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9075 V | 0.9034 to 0.9085 V | 0.9009 to 0.9091 V | extracted core, schematic read path | met |
-| Quiescent current in retention, no load | at most 20 uA | 18.69 uA | | | extracted core, schematic read path | met |
-| Phase margin in retention at 0.01 and 1 mA | at least 45 deg | 82.8, 104.8 deg | 84.2, 105.3 deg | 81.0, 103.9 deg | extracted core | met |
-| Unity-gain frequency in retention at 0.01 and 1 mA | | 56, 392 kHz | 50, 329 kHz | 64, 465 kHz | extracted core | |
-| Exit at 1 mA, output within 2% of its normal DC value after RET falls | at most 20 us | 1.27 us | 1.48 us | 1.04 us | extracted core, schematic read path | met |
-| Highest output above its normal DC value after RET falls | at most 36 mV | 0 mV | 0 mV | 0 mV | extracted core, schematic read path | met |
-| Lowest output on entry, at 1 mA and at 10 uA (project rows) | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V | extracted core, schematic read path | met |
-| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 156.9 mV | 128.1 mV | 165.5 mV | extracted core, schematic read path | missed, open in `signoff/pending` |
-| Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0007% | 0.0007% | 0.0009% | model, and extracted core | met |
-| Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and extracted core | |
-| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.61% | | | model | met |
-| Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.3 ppm/C | | | extracted core | met |
+| Drawn amplifier and pass device alone, current through 1 ohm 10 us after the short | 15 to 30 mA | 22.2 mA | 18.9 mA | 23.3 mA | extracted `ea` and `pass` | met |
+| DRC (KLayout and Magic) and LVS of `ea` and `pass` | no error, match | | | | layout | met |
+| Current through 1 ohm at the end of a 10 us short, normal mode then retention (project rows) | 15 to 30 mA | 22.65, 20.50 mA | 18.19, 20.59 mA | 24.42, 21.70 mA | extracted core and loop, schematic read path | met |
+| Swing of that current over the last 2 us of the short, normal mode then retention | at most 1 mA | 0.0001, 0.019 mA | 0.0001, 0.432 mA | 0.0000, 0.0004 mA | extracted core and loop, schematic read path | met |
+| Return within 2% of the DC value after the short, normal mode then retention | at most 20 us | 2.17, 3.90 us | 2.59, 6.20 us | 1.82, 2.78 us | extracted core and loop, schematic read path | met |
+| Output at 12 mA below its value at 1 mA, 1.62 V | at most 0.5% | 0.047% | 0.048% | 0.048% | extracted core and loop | met |
+| Retention output, -40 to 85 C, 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9059 V | 0.9034 to 0.9081 V | 0.9008 to 0.9069 V | extracted core and loop, schematic read path | met |
+| Quiescent current in retention, no load | at most 20 uA | 18.41 uA | | | extracted core and loop, schematic read path | met |
+| Phase margin in retention at 0.01 and 1 mA | at least 45 deg | 84.9, 104.5 deg | 87.0, 104.6 deg | 82.1, 103.8 deg | extracted core and loop | met |
+| Unity-gain frequency in retention at 0.01 and 1 mA | | 51, 209 kHz | 41, 165 kHz | 64, 264 kHz | extracted core and loop | |
+| Exit at 1 mA, output within 2% of its normal DC value after RET falls | at most 20 us | 1.42 us | 1.71 us | 1.14 us | extracted core and loop, schematic read path | met |
+| Highest output above its normal DC value after RET falls | at most 36 mV | 0.003 mV | 0 mV | 0.001 mV | extracted core and loop, schematic read path | met |
+| Lowest output on entry, at 1 mA and at 10 uA (project rows) | at least 0.85 V | 0.9012, 0.9037 V | 0.9073, 0.8993 V | 0.8992, 0.9009 V | extracted core and loop, schematic read path | met |
+| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.2 mV | 183.4 mV | extracted core and loop, schematic read path | missed, open in `signoff/pending` |
+| Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0007% | 0.0007% | 0.0009% | model, and extracted core and loop | met |
+| Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and extracted core and loop | |
+| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.60% | | | model | met |
+| Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.5 ppm/C | | | extracted core and loop | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | schematic comparator | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
 | Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 496.5 ns, 0.11 ns | | | routed sky130hd layout | met |
 | Routed logic, routing, DRC and antenna violations | 0 | 0 | | | routed sky130hd layout | met |
 
-The untrimmed output at code 10000 is 1.218 V at tt, 1.235 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure.
+The untrimmed output at code 10000 is 1.218 V at tt, 1.230 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure.
 
-Six planted faults are caught. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.008 to 1.009 V against 0.927 V. `ea_pair_size` (the amplifier's input pair at the minimum size) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
+Eight planted faults are caught, two in each analog configuration and four in `signoff/diotra.toml`. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.006 to 1.009 V against 0.927 V. `pass_sense_fingers` (the sense copy as two fingers, in the schematic and the drawing alike) halves the drawn loop's current limit to 9.4 to 11.8 mA, and `ea_pair_well` (one finger of the input pair drawn in the VIN well) fails LVS. `ea_pair_size` (the amplifier's input pair at the minimum size, in the schematic and the drawing alike) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 
 ## Using it
 
@@ -89,16 +95,18 @@ Run the tests and the sign-off, as CI does:
 
     make test
 
-`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `efuse`, `iq_parts`). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref` and `ladder` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
+`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `efuse`, `iq_parts`, and `current_limit`, whose row `signoff/loop.toml` holds). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes `ref`, `ladder`, `ea` and `pass` from their drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic.
 
-Draw the reference core and check it:
+Draw the analog leaves and check them:
 
     make layout
     make extract
 
-`make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds` and the top cell `refcore.gds` that stacks them for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` runs the `model` bench at the three corners and trims 100,000 modelled parts at each, which takes about 10 CPU-minutes. It writes the trim yield record `doc/yield.md` and its histogram `doc/yield.png`.
+`make layout` writes `build/layout/ref.gds`, `build/layout/ladder.gds`, `build/layout/ea.gds`, `build/layout/pass.gds` and the top cell `refcore.gds` that stacks the first two for the plot. `make extract` runs the LVS match and writes the extracted netlists to `build/extracted/`. `make layout-plot` draws `doc/refcore.png`, `doc/ea.png` and `doc/pass.png`. `make tempco-mismatch` runs the temperature bench with 10 mismatch samples at each corner on the extracted core, which takes about 70 CPU-minutes, and `doc/design-notes.md` records its result. `make yield` runs the `model` bench at the three corners and trims 100,000 modelled parts at each, which takes about 10 CPU-minutes. It writes the trim yield record `doc/yield.md` and its histogram `doc/yield.png`.
 
 Enter retention by raising RET, a VIN-level input from the always-on domain, and leave it by lowering RET. The logic passes RET to the amplifier and the pass device only once the fuses have been read and while no search or program walk runs, through gates alone, so TCLK may stay stopped. A TRIM or PGM edge that arrives while RET is high is ignored. In retention the amplifier compares FB with VRET, 0.75 VREF from the reference's own divider, so VOUT falls to 0.75 times its trimmed level, and the bleed and most of the amplifier's bias are switched off. The datasheet gives the sequence and the currents of each block in both modes, which `make sim` prints from the block bench `iq_parts`.
+
+A short of VOUT needs no action from you. The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm and lifts the pass gate above it, so a short draws 15 to 30 mA in both modes, and the output returns to regulation when the short is removed. The limiter leaves the rated range alone: at 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA.
 
 Harden the logic with the stock OpenROAD flow on sky130hd:
 
@@ -108,11 +116,11 @@ Harden the logic with the stock OpenROAD flow on sky130hd:
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Each configuration holds its figures to a locked copy of the specification's limits, and `signoff/` keeps a copy of every locked file, including `loop.limits.toml`, `fuse.limits.toml` and `comparator.limits.toml` for the drawn loop, fuse path and comparator, which are not built yet and stand in `signoff/pending`.
+The project is judged by `signoff`, a sign-off tool that the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Each configuration holds its figures to a locked copy of the specification's limits, and `signoff/` keeps a copy of every locked file, including `fuse.limits.toml` and `comparator.limits.toml` for the drawn fuse path and comparator, which are not built yet and stand in `signoff/pending`.
 
-`signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the extracted core, together with the fuse read path, the retention mode, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and the four planted faults of the circuit and the logic. CI runs `make test` in a fresh clone, which runs the Python tests and both sign-off runs side by side, and fails on SIGNOFF FAIL.
+`signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/loop.toml` checks the drawn amplifier and pass device in the same way, with the current limit of the two extracted blocks alone and their two planted faults. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on the four extracted blocks, together with the fuse read path, the retention mode, the current limit, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and its four planted faults. CI runs `make test` in a fresh clone, which runs the Python tests and the three sign-off runs side by side, and fails on SIGNOFF FAIL.
 
-The run behind the results table took 16.2 minutes on 8 cores (`.ci/run` on a clean clone, installation included), under the 30 minutes that CI aims at. The whole-circuit spec phase took 570 s and the planted faults 375 s. It ended with SIGNOFF PASS for `refcore` and SIGNOFF OPEN for `diotra`, whose one open row is the retention undershoot. All four planted faults of `diotra` were caught.
+The run behind the results table took 27.1 minutes on 8 cores (`.ci/run` on a clean clone, installation included), under the 30 minutes that CI aims at. The whole-circuit spec phase took 993 s and its planted faults 608 s. It ended with SIGNOFF PASS for `refcore` and `loop` and SIGNOFF OPEN for `diotra`, whose one open row is the retention undershoot. Every planted fault was caught.
 
 ## Files
 
@@ -123,7 +131,7 @@ The run behind the results table took 16.2 minutes on 8 cores (`.ci/run` on a cl
 | `flow/` | The OpenROAD flow set-up for `diotra_ctl` on sky130hd and `run.sh`, which runs it |
 | `model/` | The Python output model and the trim yield record |
 | `benches/` | ngspice decks, the temperature, retention and model command benches, the links of a trimmed part and the measurement script |
-| `layout/` | `refcore.py`, which draws the reference core, with the leaf cells `ref.py` and `ladder.py` and the device shapes in `devices.py` |
+| `layout/` | `refcore.py`, which draws every analog leaf, with the leaf scripts `ref.py`, `ladder.py`, `ea.py` and `pass.py` and the device shapes in `devices.py` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | Measurement and model tests, the two logic testbenches, the planted faults in `tests/faults/` and `check_spread.sh`, which the `ea_pair_size` fault runs |
-| `doc/` | Datasheet, design review table, design notes, the trim yield record, plots that `doc/plots.py` draws from the last sign-off run, the layout plot that `doc/layout_plot.py` draws from the GDS, and `area.py`, which estimates the area of the undrawn blocks |
+| `doc/` | Datasheet, design review table, design notes, the trim yield record, plots that `doc/plots.py` draws from the last sign-off run, the layout plots that `doc/layout_plot.py` draws from the GDS, and `area.py`, which estimates the area of the undrawn blocks |

@@ -2,7 +2,7 @@
 
 DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped. A retention mode holds the rail at 0.9 V with the same code for a core that keeps its state through sleep.
 
-Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 3be21fc, which ran `signoff run signoff/refcore.toml` and `signoff run signoff/diotra.toml`. In that run the reference and the ladder are Magic's extraction of their drawing (capacitance only), and the amplifier, the pass device, the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on commit 39fbe86.
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 6797d24, which ran `signoff run signoff/refcore.toml`, `signoff run signoff/loop.toml` and `signoff run signoff/diotra.toml`. In that run the reference, the ladder, the amplifier and the pass device are Magic's extraction of their drawing (capacitance only), and the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the drawn blocks of commit 6797d24.
 
 ## Pins
 
@@ -35,24 +35,24 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2005 V | 1.1990 V |
-| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1942 to 1.2073 V over all 30 samples | | |
-| Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1872 V | 1.1926 V |
-| Highest output, -40 to 85 C | same | at most 1.236 V | 1.2139 V | 1.2176 V | 1.2152 V |
-| Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.3 ppm/C | 34.4 ppm/C | 42.2 ppm/C |
-| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 117.8 mV | 93.5 mV | 132.4 mV |
+| Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2007 V | 1.1990 V |
+| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1933 to 1.2066 V over all 30 samples | | |
+| Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V |
+| Highest output, -40 to 85 C | same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V |
+| Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.5 ppm/C | 34.5 ppm/C | 42.1 ppm/C |
+| Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 122.7 mV | 100.9 mV | 135.1 mV |
 | Overshoot during the rising step | same | | 0 mV | 0 mV | 0 mV |
-| Overshoot after the release | 10 to 0.1 mA in 1 us | | 121.1 mV | 104.5 mV | 128.8 mV |
-| Phase margin | 0.1 and 10 mA | at least 45 deg | 90.1, 96.0 deg | 89.3, 95.6 deg | 87.7, 95.7 deg |
-| Unity-gain frequency | 0.1 and 10 mA | | 0.42, 1.21 MHz | 0.51, 1.12 MHz | 0.41, 1.34 MHz |
-| Supply rejection | 10 kHz, 10 mA | at least 34 dB | 37.6 dB | 36.8 dB | 38.9 dB |
-| Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 49.0 uA | | |
-| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 11.3 us | 13.2 us | 9.3 us |
-| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.9 us, 0 us | 3.9 us, 0 us | 1.7 us, 0 us |
+| Overshoot after the release | 10 to 0.1 mA in 1 us | | 130.5 mV | 117.7 mV | 135.6 mV |
+| Phase margin | 0.1 and 10 mA | at least 45 deg | 92.4, 97.4 deg | 95.6, 97.9 deg | 88.8, 96.8 deg |
+| Unity-gain frequency | 0.1 and 10 mA | | 0.36, 1.04 MHz | 0.33, 0.89 MHz | 0.41, 1.20 MHz |
+| Supply rejection | 10 kHz, 10 mA | at least 34 dB | 36.2 dB | 34.8 dB | 37.7 dB |
+| Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 50.7 uA | | |
+| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 13.0 us | 16.4 us | 10.6 us |
+| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.8 us, 0 us | 4.2 us, 0 us | 3.7 us, 0 us |
 | Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.46 mV | | |
-| Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2350 V | 1.2152 V |
+| Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2304 V | 1.2153 V |
 
-Releasing the 10 mA load is the largest excursion of the output in the normal mode, 128.8 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
+Releasing the 10 mA load is the largest excursion of the output in the normal mode, 135.6 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
 
 ![Output over temperature at each corner](tempco.png)
 
@@ -76,14 +76,14 @@ In retention the amplifier compares FB with VRET instead of VREF. VRET is the ta
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Output in retention, -40 to 85 C | 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9075 V | 0.9034 to 0.9085 V | 0.9009 to 0.9091 V |
-| Quiescent current in retention | no load, TCLK stopped | at most 20 uA at tt | 18.69 uA | | |
-| Phase margin | 0.01 and 1 mA | at least 45 deg | 82.8, 104.8 deg | 84.2, 105.3 deg | 81.0, 103.9 deg |
-| Unity-gain frequency | 0.01 and 1 mA | | 56, 392 kHz | 50, 329 kHz | 64, 465 kHz |
-| Exit, output within 2% of its normal DC value | 1 mA, from RET falling | at most 20 us | 1.27 us | 1.48 us | 1.04 us |
-| Highest output above the normal DC value after exit | 1 mA | at most 36 mV | 0 mV | 0 mV | 0 mV |
-| Lowest output on entry | 1 mA, and 10 uA | at least 0.85 V | 0.9012, 0.9051 V | 0.9134, 0.9150 V | 0.8993, 0.9030 V |
-| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 156.9 mV | 128.1 mV | 165.5 mV |
+| Output in retention, -40 to 85 C | 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9059 V | 0.9034 to 0.9081 V | 0.9008 to 0.9069 V |
+| Quiescent current in retention | no load, TCLK stopped | at most 20 uA at tt | 18.41 uA | | |
+| Phase margin | 0.01 and 1 mA | at least 45 deg | 84.9, 104.5 deg | 87.0, 104.6 deg | 82.1, 103.8 deg |
+| Unity-gain frequency | 0.01 and 1 mA | | 51, 209 kHz | 41, 165 kHz | 64, 264 kHz |
+| Exit, output within 2% of its normal DC value | 1 mA, from RET falling | at most 20 us | 1.42 us | 1.71 us | 1.14 us |
+| Highest output above the normal DC value after exit | 1 mA | at most 36 mV | 0.003 mV | 0 mV | 0.001 mV |
+| Lowest output on entry | 1 mA, and 10 uA | at least 0.85 V | 0.9012, 0.9037 V | 0.9073, 0.8993 V | 0.8992, 0.9009 V |
+| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.2 mV | 183.4 mV |
 
 The undershoot in retention misses its limit at every corner. The pass gate must swing about 260 mV within a few hundred nanoseconds, and the 20 uA budget leaves no quiescent current for a charge source that could do it. A core that steps its load by more than a few hundred microamperes in retention must allow for the dip in this table.
 
@@ -94,10 +94,24 @@ The quiescent current of each analog block in both modes, with no load and the r
 | Block | Normal, tt | Retention, tt | Retention, ss_cold | Retention, ff_hot |
 |---|---|---|---|---|
 | Reference `ref` | 4.37 uA | 4.37 uA | 3.19 uA | 5.85 uA |
-| Amplifier `ea` | 24.18 uA | 6.55 uA | 5.83 uA | 8.52 uA |
-| Pass device, divider and bleed `pass` | 20.24 uA | 7.72 uA | 7.25 uA | 8.48 uA |
+| Amplifier `ea`, limiter included | 24.48 uA | 6.26 uA | 4.81 uA | 8.38 uA |
+| Pass device, divider and bleed `pass` | 21.66 uA | 7.68 uA | 7.24 uA | 8.50 uA |
 | Ladder and comparator, TCLK stopped | below 0.01 uA | below 0.01 uA | below 0.01 uA | 0.28 uA |
-| Sum | 48.79 uA | 18.64 uA | 16.27 uA | 23.13 uA |
+| Sum | 50.51 uA | 18.31 uA | 15.24 uA | 23.01 uA |
+
+## Current limit
+
+A short of VOUT draws between 15 and 30 mA in both modes, and the output returns to regulation when the short goes. The sense finger's current, copied in `ea`, is compared with a threshold made of VREF across 1.8 Mohm of res_high_po, which is flat where the reference's PTAT bias would move by a fifth over temperature. Above the threshold the excess, mirrored 40 times, pulls the pass gate up. The start-up detector is held off once the sense current shows about 3 mA, so it never fights the limit. The limiter draws 0.54 uA at tt in the normal mode and 0.40 uA in retention. At 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA, so the rated range is left alone.
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Short-circuit current | 1 ohm to VSS, end of a 10 us short, normal mode and retention | 15 to 30 mA | 22.65, 20.50 mA | 18.19, 20.59 mA | 24.42, 21.70 mA |
+| Swing of the current | last 2 us of the short, normal mode and retention | at most 1 mA | 0.0001, 0.019 mA | 0.0001, 0.432 mA | 0.0000, 0.0004 mA |
+| Return within 2% after the short | 1 mA, normal mode and retention | at most 20 us | 2.17, 3.90 us | 2.59, 6.20 us | 1.82, 2.78 us |
+| Output at 12 mA below its value at 1 mA | 1.62 V, normal mode | at most 0.5% | 0.047% | 0.048% | 0.048% |
+| Short-circuit current of the amplifier and pass device alone | VREF, VRET and the 1 uA bias from sources, normal mode | 15 to 30 mA | 22.2 mA | 18.9 mA | 23.3 mA |
+
+The first value of each cell is the normal mode and the second retention. The last row comes from the `current_limit` bench of `signoff/loop.toml`, on the extracted amplifier and pass device alone. The limit moves by up to 13% between the modes, because the amplifier's sink at its clamp is smaller in retention, and in retention at ss_cold the current takes about 3 us to fall to the limit.
 
 ## Trimming on the tester
 
@@ -152,8 +166,8 @@ The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, 
 | Block | File | Notes |
 |---|---|---|
 | Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. VRET is the divider's tap at 0.75 VREF. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
-| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 5% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias. |
-| Pass device | `cells/pass.spice` | pfet_01v8 of 1600/0.2 um, 1:500 sense copy, 53 kohm divider legs, 8 pF across the top leg and a 120 kohm bleed that a pfet switches off in retention. |
+| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 10% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold and the pass current below about 3 mA, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. The current limiter compares a copy of the sense current with VREF across 1.8 Mohm, buffered and mirrored up, and pulls the gate up above the threshold. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias, down to a 0.1 uA floor. Drawn and extracted. |
+| Pass device | `cells/pass.spice` | pfet_01v8 of 160 fingers of 10/0.2 um, one more finger as the 1 : 160 sense copy with a low-Vt cascode that holds its drain at the pass drain, 53 kohm divider legs from vsns, 8 pF across the top leg and a 53 kohm bleed below the cascode's replica that an nfet switches off in retention. Drawn and extracted. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
 | Comparator | `cells/comparator.spice` | StrongARM with an SR latch and 20 pF of MIM on TREF. |
 | Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. 0.24 uA at tt. |
@@ -165,21 +179,27 @@ The routed logic takes 1,808 um2 of design area at 29% utilisation on its 90 x 9
 
 ## Area
 
-The reference core is drawn: the reference with its start-up (`ref`) and the trim ladder with its tap tree and inverters (`ladder`). Their areas are those that the LVS check of `signoff run signoff/refcore.toml` reports. The logic's area is the die of its routed layout. The other blocks are not drawn, and their areas are estimates from `doc/area.py`, which adds each device's footprint from its W, L and finger count, counts every MIM capacitor with its spacing, and doubles the other devices for wells, taps and routing.
+The reference core and the loop are drawn: the reference with its start-up (`ref`), the trim ladder with its tap tree and inverters (`ladder`), the amplifier with the current limiter (`ea`) and the pass device with its sense finger, divider and bleed (`pass`). Their areas are those that the LVS checks of `signoff run signoff/refcore.toml` and `signoff run signoff/loop.toml` report. The logic's area is the die of its routed layout. The other blocks are not drawn, and their areas are estimates from `doc/area.py`, which adds each device's footprint from its W, L and finger count, counts every MIM capacitor with its spacing, and doubles the other devices for wells, taps and routing.
 
 | Block | Source | Area |
 |---|---|---|
 | `ref` (133.6 x 160.9 um) | LVS of the drawing | 21,487 um2 |
 | `ladder` (406.8 x 46.3 um) | LVS of the drawing | 18,844 um2 |
+| `ea` (110.7 x 158.8 um) | LVS of the drawing | 17,573 um2 |
+| `pass` (80.0 x 138.8 um) | LVS of the drawing | 11,104 um2 |
 | `diotra_ctl` (90 x 90 um die) | routed layout | 8,100 um2 |
-| `ea` | estimate | 11,463 um2 |
-| `pass` | estimate | 8,222 um2 |
 | `comparator` | estimate | 11,378 um2 |
 | `por` | estimate | 4,930 um2 |
 | `efuse` | estimate | 7,819 um2 |
 | `fuse_links` | estimate | 128 um2 |
-| Total | drawn 48,431 um2, estimated 43,940 um2 | 92,371 um2 (0.092 mm2) |
+| Total | drawn 77,108 um2, estimated 24,255 um2 | 101,363 um2 (0.101 mm2) |
 
-The plot below stacks the two drawn cells in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`.
+The plot below stacks the reference and the ladder in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`, and those of the threshold resistor the height of `ea`.
 
 ![Layout of the reference core: the ladder with its tap tree below, the reference above](refcore.png)
+
+In `ea` the transistors sit in seven guard rings of at most two rows, the input pair in common centroid in its own well on `tail`, with the Miller and fast pull-down MIM units above. In `pass` the 160 fingers fill five rows in one VIN well, with the sense finger on its own diffusion at the end of the middle row, the cascodes beside it and the feed-forward MIM units above the divider strips.
+
+![Layout of the amplifier](ea.png)
+
+![Layout of the pass device](pass.png)

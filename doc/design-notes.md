@@ -106,7 +106,7 @@ These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out
 
 ## Current limit
 
-The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own diffusion, and a low-Vt pfet cascode holds its drain at the pass drain. The cascode's gate comes from a replica pfet diode from VOUT that carries the bleed current, so the bleed costs nothing more. The limiter in `ea` compares a copy of the sense current with a threshold of VREF across 1.8 Mohm, buffered by an amplifier of 175 nA and mirrored up, and a pfet 40 times the size of the diode that takes the excess pulls the pass gate up. The failures met while sizing it, each from `signoff sim` of `current_limit` (the amplifier and pass device alone) or of the whole circuit:
+The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own diffusion, and a low-Vt pfet cascode holds its drain at the pass drain. The cascode's gate comes from a replica pfet diode from VOUT that carries the bleed current, so the bleed costs nothing more. The limiter in `ea` compares a copy of the sense current with a threshold of VREF across 1.8 Mohm, buffered by an amplifier of 175 nA and mirrored up, and a pfet 40 times the size of the diode that takes the excess pulls the pass gate up. In operating points of the analog core at tt the limiter draws 0.54 uA with reti low and 0.40 uA with reti high. The failures met while sizing it, each from `signoff sim` of `current_limit` (the amplifier and pass device alone) or of the whole circuit:
 
 - **Replica at 1 V of threshold.** The first replica and cascode were pfet_01v8 of 0.5 um, whose threshold read 0.98 V at tt. The replica's gate sat at 0.17 V, and the bleed fell from 10 to 3 uA. Both are now pfet_01v8_lvt, and the bleed's nfet switch sits below its resistor.
 - **Follower out of headroom at ss_cold.** The buffer's nfet follower read 0.78 V of threshold with its source at VREF, and the threshold diode of 0.5/4 um needed 1.21 V, so the follower ran in triode and the flat current fell by a third (0.41 V on the resistor). The follower is now low-Vt and the diode short, and the resistor holds 0.597 V at every corner.
@@ -246,7 +246,7 @@ The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current 
 | 5 | 16 pF more held in both modes, with twice the adaptive gain | | | 141.5 mV | `rs_k2` |
 | 6 | 16 pF more held in both modes, and a dip detector: a pfet coupled from VOUT through 4 pF, biased at about 25 nA, drives a current-limited nfet pull-down on the pass gate in retention | 131.1 mV | 110.0 mV | 138.1 mV | `rs_s6` |
 
-Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`). The clean-clone CI run on 39fbe86 gives 157.4, 127.8 and 167.0 mV at tt, ss_cold and ff_hot, and the run on 3be21fc, with the shorter print steps, 156.9, 128.1 and 165.5 mV.
+Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced the folded cascode, FB sat 16 mV above VRET, and the retention output rose 3.5% (0.948 V against 0.921 V expected at the reset code), so it fails the retention output rows instead. Attempt 6 fired on the slope of every entry and, in its first forms, kept VOUT near 1.1 V for tens of microseconds after RET rose (`rs_s1` to `rs_s5`). In the form listed it settled, but with an offset of 11 to 22 mV at VOUT, and the gain was small. Attempts 3 to 6 also held the larger coupling in the normal mode, which the note above rules out. The committed design is the start of this table with the bias changes, and `retention_step` through the RET pin gives 157.2 mV at tt and 127.8 mV at ss_cold (run `var2/s1`). The clean-clone CI run on 39fbe86 gives 157.4, 127.8 and 167.0 mV at tt, ss_cold and ff_hot, and the run on 3be21fc, with the shorter print steps, 156.9, 128.1 and 165.5 mV. With the current limit and the drawn loop, the clean-clone run on 77ad982 gives 175.4, 145.2 and 183.4 mV. The sense cascode and the tail floor change the light-load bias, and the extracted gate and Miller wiring slow the first decade.
 
 ### Logic
 
@@ -258,3 +258,5 @@ Attempt 3 came nearest, but its 1.2 uA bias against a tail of 1.8 uA unbalanced 
 The first clean-clone `.ci/run` with the retention mode took 47.4 minutes on 8 cores, against 16.5 minutes before it. The entry, exit and step benches were then cut to 45 to 47 us of simulation and the retention search to 72 us, and the drawn core's sign-off was run alongside the whole circuit's. The second run, on 39fbe86, took 53.2 minutes, because the cores were already full and the faults took 965 s against 606 s. The largest users were the 33 runs of `trim`, `tempco` (up to 14 minutes for one corner) and `model`, each a sequence of whole-circuit transients.
 
 The cause was the print step of the transient benches. ngspice caps its time step at the print step of `.tran` when no maximum step is given, so `trim` (10 ns over 60 us), `load_step` (2 ns over 60 us) and the start-up, exit and step benches (5 to 10 ns) took thousands of forced steps between the events. At tt, `trim` took 8026 time points and 23247 iterations with 10 ns and 3010 points and 14134 iterations with 100 ns, with the same code and the same output to 7 digits. The print steps were raised to 100 ns for `trim` and the retention entry of `retention_loop`, 20 ns for `load_step`, 50 ns for the start-up, exit and step benches and 500 ns for the 1 ms ramp of `ref_start`, and the `fuse_read` steps to 20 to 100 ns (1 us on its 1 ms ramp), where `.options trtol=1` still holds the steps short across each latch decision. Every code stayed the same at the three corners. The figures moved by at most 0.7 mV (the load-step undershoot, 117.1 to 117.8 mV at tt, and the retention undershoot, 167.0 to 165.5 mV at ff_hot) and 0.03 us (the reference start-up). The clean-clone run on 3be21fc took 16.2 minutes, with 570 s for the spec phase and 375 s for the faults, and `fuse_sense_ref` was still caught with 1 to 3 errors in every sample.
+
+The current limit added `short_circuit` (six whole-circuit runs) and raised the clean-clone run on 09cfc5e to 19.4 minutes. Drawing the loop made every whole-circuit bench simulate the extracted amplifier and pass device, and the run on 77ad982 took 30.8 minutes (spec phase 1176 s, faults 645 s), 0.8 minutes over the aim. `short_circuit` then carried three copies of the analog core for its DC values beside the one under test, and its runs took 230 to 295 s each. The output at 12 mA and 1.62 V moved into its own operating-point bench, `droop`, and the short-circuit run was cut from 60 to 52 us, which still leaves 5.8 us after the slowest recovery. The figures stayed the same to the last printed digit (20.593 mA, 0.43154 mA and 6.1985 us at ss_cold in retention). The run on 6797d24 took 27.1 minutes (spec phase 993 s, faults 608 s).
