@@ -191,7 +191,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - The sense finger's drain sat near the amplifier's diode, so in regulation it read the pass current high, most at 1.62 V, and a limiter set for 15 mA in a short could act near 12 mA, where the 10 mA rows keep little margin.
      - serious
      - A low-Vt pfet cascode, its gate one Vsg below VOUT from a replica on the bleed current, holds the sense drain at the pass drain in regulation. The ratio errs only in a short, where the cascode runs out of room.
-     - ``short_circuit`` prints ``droop_12ma_pct``, held by the project row ``limit_droop`` at every corner. With the threshold halved in a scratch copy the row failed with 60.4% at tt.
+     - The ``droop`` bench prints ``droop_12ma_pct`` from operating points at 1.62 V, held by the project row ``limit_droop`` at every corner. With the threshold halved in a scratch copy the row failed with 60.4% at tt in ``short_circuit``, where the figure was first printed, and with 59.1% in ``droop``.
    * - R5.2
      - At ss_cold the start-up detector, held off only while the limiter acts, would fire whenever the current fell below the threshold and take turns with the limiter.
      - serious

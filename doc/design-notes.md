@@ -117,7 +117,7 @@ The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own d
 
 - **A second state in retention.** With the sense drain held at the pass drain, the sense current vanishes when the pass device runs in deep triode. In retention the amplifier's fixed tail is off, so its tail then vanishes too, and nothing lifts the gate. The retention bench's DC sweep at 1 mA on the drawn loop landed on that state at 40 C, with VOUT at 1.797 V, the gate at 0.22 V and FB at 0.91 V, while its neighbours at 35 and 45 C regulated at 0.902 V (`signoff sim` on the drawn blocks, tt). A 0.1 uA floor of the tail from the reference's bias (`xmpft`), kept in retention, removes it. The same sweep then stays between 0.9012 and 0.9045 V, and the retention quiescent current rises from 18.05 to 18.41 uA at tt.
 
-Each part was seen to fail once in a scratch copy. With the limiter's output taken off the gate, `current_limit` gave 192, 103 and 286 mA at tt, ss_cold and ff_hot. Without the detector hold (`xmsh`), the start-up pull-down fought the limiter and gave 29.4, 42.1 and 25.3 mA, so ss_cold missed 30 mA. With the threshold mirror halved, which set the short-circuit current to 12.2 mA, `short_circuit` gave a droop at 12 mA of 60.4% at tt, because the output collapsed against the limit.
+Each part was seen to fail once in a scratch copy. With the limiter's output taken off the gate, `current_limit` gave 192, 103 and 286 mA at tt, ss_cold and ff_hot. Without the detector hold (`xmsh`), the start-up pull-down fought the limiter and gave 29.4, 42.1 and 25.3 mA, so ss_cold missed 30 mA. With the threshold mirror halved, which set the short-circuit current to 12.2 mA, `short_circuit` gave a droop at 12 mA of 60.4% at tt, because the output collapsed against the limit. After the output at 12 mA moved into the `droop` bench, the same halved mirror gave 59.1% there (`signoff sim signoff/diotra.toml droop --corner tt --schematic` in a scratch copy, on the schematics because the drawing was not patched).
 
 ## Model
 
