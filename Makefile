@@ -6,6 +6,8 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/diotra.toml
 CORE_CONFIG := signoff/refcore.toml
 LOOP_CONFIG := signoff/loop.toml
+FUSE_CONFIG := signoff/fuse.toml
+COMPARATOR_CONFIG := signoff/comparator.toml
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 
@@ -52,10 +54,13 @@ layout-plot: layout
 extract: layout
 	signoff extract $(CORE_CONFIG) ref ladder
 	signoff extract $(LOOP_CONFIG) ea pass
+	signoff extract $(FUSE_CONFIG) por efuse fuse_links
+	signoff extract $(COMPARATOR_CONFIG) comparator
 
 # every bench at one corner
 sim: logic layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(SIGNOFF_CORNER) $(AT) -j $(JOBS)
+	signoff sim $(CONFIG) efuse --at reads=1 --out build/signoff/diotra-efuse-reads --corner $(SIGNOFF_CORNER) $(AT)
 	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --out build/signoff/diotra-schematic --corner $(SIGNOFF_CORNER) $(AT) -j $(JOBS)
 
 # whole circuit with the on-chip search
@@ -79,17 +84,19 @@ test-measure:
 test-logic:
 	bash tests/run_trim_sar_tb.sh --require-pass
 
-# The drawn core's and the drawn loop's runs go alongside the whole circuit's, on two
-# of the cores, and their logs are printed once all three have ended.
+# The drawn blocks' runs go alongside the whole circuit's, on one core each, and
+# their logs are printed once all of them have ended.
+DRAWN_CONFIGS := $(CORE_CONFIG) $(LOOP_CONFIG) $(FUSE_CONFIG) $(COMPARATOR_CONFIG)
 signoff: logic layout
 	mkdir -p build
-	signoff run $(CORE_CONFIG) -j 1 > build/refcore.log 2>&1 & core=$$!; \
-	signoff run $(LOOP_CONFIG) -j 1 > build/loop.log 2>&1 & loop=$$!; \
+	pids=""; for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 1 > build/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) -j $(JOBS); whole=$$?; \
-	wait $$core; drawn=$$?; \
-	wait $$loop; looped=$$?; \
-	cat build/refcore.log build/loop.log; \
-	test $$whole = 0 && test $$drawn = 0 && test $$looped = 0
+	drawn=0; for pid in $$pids; do wait $$pid || drawn=1; done; \
+	for config in $(DRAWN_CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
+	test $$whole = 0 && test $$drawn = 0
 
 # model trim-yield record at every corner, outside CI
 YIELD_RUN := build/signoff/yield-model

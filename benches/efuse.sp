@@ -130,12 +130,20 @@ xlp3 vin_p fp3 link_intact
 xlp4 vin_p fp4 link_intact
 xlp5 vin_p fp5 link_intact
 
-* Program switch on resistance at a gate of 1.98 V, 12 mA
+* Program current through an intact link
+* The tester holds VIN at 1.98 V while it programs. Only link 0 conducts, so both of
+* its contacted heads are put at its lower end. Extraction gives no resistance, so the
+* heads' contact resistance comes from the contact count of the drawn links.
+.include $ROOT/build/layout/fuse_links_heads.spice
+.csparam rhead_cs={rhead}
 vprog vprog 0 1.98
-iron 0 fr0 pwl(0 0 1u 12m)
-xron vprog 0 0 vprog 0 0 0 0 0 0 vprog 0 0 0 0 0 fr0 r5 r4 r3 r2 r1 r0 efuse
+vprogi vprog pt 0
+xplinks pt fr5 fr4 fr3 fr2 fr1 pl0 fuse_links
+rhtop pl0 ph0 {rhead} $ head on VIN
+rhbot ph0 fr0 {rhead} $ head on the program switch
+xprog vprog 0 0 vprog 0 0 0 0 0 0 vprog fr5 fr4 fr3 fr2 fr1 fr0 r5 r4 r3 r2 r1 r0 efuse
 
-.save v(vprog) v(fr0)
+.save v(vprog) v(fr0) v(pt) v(pl0) i(vprogi)
 .save v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .save v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
@@ -155,10 +163,25 @@ xron vprog 0 0 vprog 0 0 0 0 0 0 vprog 0 0 0 0 0 fr0 r5 r4 r3 r2 r1 r0 efuse
 .save v.xlh0.vs#branch v.xlh1.vs#branch v.xlh2.vs#branch v.xlh3.vs#branch v.xlh4.vs#branch v.xlh5.vs#branch
 .save v.xlp0.vs#branch v.xlp1.vs#branch v.xlp2.vs#branch v.xlp3.vs#branch v.xlp4.vs#branch v.xlp5.vs#branch
 
-.tran 10n 130u 0 50n
+* reads=0 leaves the read cases out and takes only the program current
+.param reads=1
+.csparam reads_cs={reads}
 
 .control
-run
+* Take the program current and the program switch's share of the drop
+op
+let iprog = i(vprogi)
+let program_ma = 1e3*iprog
+let ron_ohm = v(fr0)/iprog
+let rhead_ohm = rhead_cs
+echo "ron_ohm = $&ron_ohm"
+echo "rhead_ohm = $&rhead_ohm"
+echo "program_ma = $&program_ma"
+if reads_cs lt 0.5
+  quit
+end
+
+tran 10n 130u 0 50n
 
 * Expected codes, bit 0 first
 compose expect_a values 0 0 1 1 0 1
@@ -238,16 +261,11 @@ if iq_a lt -998 | iq_b lt -998
 end
 let static_ua = -1e6*min(iq_a, iq_b)
 
-* Take the program switch resistance at 12 mA
-let vds = v(fr0)[length(time)-1]
-let ron_ohm = vds/12m
-
 let read_ma = 1e3*read_max
 let low_ua = 1e6*low_max
 echo "read_ma = $&read_ma"
 echo "low_ua = $&low_ua"
 echo "static_ua = $&static_ua"
-echo "ron_ohm = $&ron_ohm"
 if missing gt 0
   echo "errors = failed"
   echo "static_ua = failed"

@@ -42,31 +42,34 @@ rpg0 pg_src pg0 1k
 vmrg mrg_src 0 pwl(0 0 1n {mrgv})
 rmrg mrg_src mrg 1k
 
+* The six intact links of the IP, each led out on its own node j
+xlinks vin j5 j4 j3 j2 j1 j0 fuse_links
+
 * One slot a link, of the kind given by its parameter:
-* 0 the kit's intact link, 1 three of them in series (a poorly formed link),
+* 0 the IP's own link, 1 that link with two more in series (a poorly formed link),
 * 2 a 5 kohm blown link, 3 an open one, 4 a 2 kohm link that only a margin read rejects.
-.subckt slot vin f kind=0
-xl1 vin m1 sky130_fd_pr__res_generic_po w=0.5 l=1.35
-xl2 m1 m2 sky130_fd_pr__res_generic_po w=0.5 l=1.35
+* A blown link replaces the IP's link, which is then left open at its lower end.
+.subckt slot vin j f kind=0
+xl2 j m2 sky130_fd_pr__res_generic_po w=0.5 l=1.35
 xl3 m2 m3 sky130_fd_pr__res_generic_po w=0.5 l=1.35
-rb1 vin m1 {kind>=2 ? 1e-2 : 1e12}
-rb2 m1 m3 {kind==1 ? 1e12 : 1e-2}
-rs m3 f {kind==2 ? 5k : kind==3 ? 1e9 : kind==4 ? 2k : 1e-2}
+rj j m3 {kind==0 ? 1e-2 : 1e12}
+rm m3 f {kind<=1 ? 1e-2 : 1e12}
+rb vin f {kind==2 ? 5k : kind==3 ? 1e9 : kind==4 ? 2k : 1e12}
 .ends slot
 
-* links, each through a sense source for its current
-vs5 vin l5 0
-vs4 vin l4 0
-vs3 vin l3 0
-vs2 vin l2 0
-vs1 vin l1 0
-vs0 vin l0 0
-xs5 l5 f5 slot kind={k5}
-xs4 l4 f4 slot kind={k4}
-xs3 l3 f3 slot kind={k3}
-xs2 l2 f2 slot kind={k2}
-xs1 l1 f1 slot kind={k1}
-xs0 l0 f0 slot kind={k0}
+* slots, each through a sense source for its link current
+xs5 vin j5 l5 slot kind={k5}
+xs4 vin j4 l4 slot kind={k4}
+xs3 vin j3 l3 slot kind={k3}
+xs2 vin j2 l2 slot kind={k2}
+xs1 vin j1 l1 slot kind={k1}
+xs0 vin j0 l0 slot kind={k0}
+vs5 l5 f5 0
+vs4 l4 f4 0
+vs3 l3 f3 0
+vs2 l2 f2 0
+vs1 l1 f1 0
+vs0 l0 f0 0
 
 * Probes against half of VIN, where the logic's gates switch. Below 0.6 V the
 * threshold stays at 0.3 V, because there an output left floating at a few tens
