@@ -10,6 +10,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import comparator  # noqa: E402
 import ea  # noqa: E402
 import ladder  # noqa: E402
 import ref  # noqa: E402
@@ -31,7 +32,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     # Draw each leaf on its own
-    for module in (ref, ladder, ea, pass_device):
+    for module in (ref, ladder, ea, pass_device, comparator):
         layout = new_layout()
         cell = module.draw(layout)
         path = OUT / f"{cell.name}.gds"
