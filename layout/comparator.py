@@ -489,14 +489,12 @@ def draw(layout):
                 channel.touch(net, spines_right[net])
         channel.finish()
 
-    # Label ports and probed nets on their spines
+    # Label ports and probed nets on their spines, each on its own side
     for net in PORTS + PROBED:
-        if net in spines_left:
-            x = spines_left[net]
-            y_label = (left.get(net) or centre.get(net))[0]
-        elif net in spines_right:
-            x = spines_right[net]
-            y_label = right[net][0]
+        if net in NET_IMAGES.values():
+            x, y_label = spines_right[net], right[net][0]
+        elif net in spines_left:
+            x, y_label = spines_left[net], (left.get(net) or centre.get(net))[0]
         else:
             raise ValueError(f"net {net} has no spine to carry its label")
         canvas.label("met2", net, x, y_label)
