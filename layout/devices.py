@@ -485,3 +485,24 @@ def mim_unit(canvas, x, y, w, l):
     canvas.box("capm", x, y, x + w, y + l)
     canvas.cuts("via3", x, y, x + w, y + l, VIA3, MIM_CUT_SPACE, margin=MIM_CUT_INSET)
     canvas.box("met4", x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + w - MIM_TOP_INSET, y + l - MIM_TOP_INSET)
+
+
+# MIM unit with a strip top plate
+
+def mim_strip_bank(canvas, x, y, w, l):
+    """One w by l capm unit on a met3 bottom plate, as mim_bank draws it, with met4 only in a strip across it.
+
+    Magic counts met4 over met3 inside the unit as wiring on the top plate (about 0.08 fF/um2), so a
+    full met4 plate adds about 4% to the unit on its top node. The strip, one row of via3 under it,
+    sits where mim_top_strap lands. Returns the bank box and the strip's height.
+    """
+    left = x + MIM_TAB
+    bottom = y + MIM_MARGIN
+    canvas.box("capm", left, bottom, left + w, bottom + l)
+    right, top = left + w, bottom + l
+    bank = (snap(x), snap(y), snap(right + MIM_MARGIN), snap(top + MIM_MARGIN))
+    strip = snap(bank[1] + (bank[3] - bank[1]) * 0.7)
+    canvas.hwire("met4", left, right, strip, STRAP)
+    canvas.cuts("via3", left, strip - VIA3 / 2, right, strip + VIA3 / 2, VIA3, MIM_CUT_SPACE, margin=MIM_CUT_INSET)
+    canvas.box("met3", x, y, right + MIM_MARGIN, top + MIM_MARGIN)
+    return bank, strip

@@ -12,6 +12,7 @@ sys.path.insert(0, str(HERE))
 
 import ea  # noqa: E402
 import ladder  # noqa: E402
+import por  # noqa: E402
 import ref  # noqa: E402
 
 # The module name is a Python keyword, so it cannot be imported by a statement
@@ -31,7 +32,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     # Draw each leaf on its own
-    for module in (ref, ladder, ea, pass_device):
+    for module in (ref, ladder, ea, pass_device, por):
         layout = new_layout()
         cell = module.draw(layout)
         path = OUT / f"{cell.name}.gds"
