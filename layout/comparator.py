@@ -127,6 +127,7 @@ AXIS_GAP = 1.0
 RING_MARGIN = 0.6
 BLOCK_GAP = 1.5
 PITCH = 0.5
+PAIR_LEVELS = 2
 CROSS = 0.6
 SPINE_PITCH = 0.7
 CORRIDOR_GAP = 1.0
@@ -252,6 +253,11 @@ class Slots:
             # Keep the met3 of two neighbouring crossings apart
             if opens_pair and after_pair:
                 level += 1
+
+            # Space the two nets of a pair apart, because their coupling lowers the gain
+            # of the integration phase and raises the latch's share of the offset
+            if net in self.crossed and not opens_pair:
+                level += PAIR_LEVELS
             self.tracks[net] = snap(y + 0.15 + level * PITCH)
             after_pair = net in self.crossed and not opens_pair
             level += 1
