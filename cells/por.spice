@@ -32,7 +32,7 @@ xmhs nd13 pokb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.
 
 * Output pok
 xmia pokb det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on det
-xmib pokb det vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 um long, because det sits 0.2 V below VIN with pok high and 0.15 um leaks 0.5 uA at 85 C, while 0.5 um cannot lift pokb at 0.9 V and -40 C
+xmib pokb det vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low Vt, so pokb rises within a microsecond once det falls at 0.9 V and -40 C, and 0.5 um long against its leakage with det 0.2 V below VIN at 85 C
 * Below about 0.45 V at -40 C every device carries picoamperes, so the nodes follow their capacitance
 * instead. Each node that must be high during the rise gets a capacitor to VIN.
 xcpb pokb vin sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about three times the gates on pokb

@@ -23,7 +23,7 @@ MOS = {
 
     # output pok
     "xmia": ("nfet_01v8", 0.5, 0.5, 1, "pokb", "det", "vss", "vss"),
-    "xmib": ("pfet_01v8", 2, 0.25, 1, "pokb", "det", "vin", "vin"),
+    "xmib": ("pfet_01v8_lvt", 0.5, 1, 1, "pokb", "det", "vin", "vin"),
     "xmoa": ("nfet_01v8", 2, 0.15, 1, "pok", "pokb", "vss", "vss"),
     "xmob": ("pfet_01v8", 2, 0.15, 1, "pok", "pokb", "vin", "vin"),
 
