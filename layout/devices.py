@@ -485,3 +485,73 @@ def mim_unit(canvas, x, y, w, l):
     canvas.box("capm", x, y, x + w, y + l)
     canvas.cuts("via3", x, y, x + w, y + l, VIA3, MIM_CUT_SPACE, margin=MIM_CUT_INSET)
     canvas.box("met4", x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + w - MIM_TOP_INSET, y + l - MIM_TOP_INSET)
+
+
+# res_generic_po strips and single centred fingers
+
+LAYERS.update({"polyshort": (66, 15)})
+
+POLY_HEAD = 0.75
+POLY_HEAD_CUTS = 2
+
+
+class PolyStrip:
+    """A straight res_generic_po strip running along y, with a contacted poly head at each end.
+
+    Only the body carries the poly.short marker, so the extracted length is l exactly.
+    """
+
+    def __init__(self, canvas, x, y, w, l):
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.height = l + 2 * POLY_HEAD
+        top = y + self.height
+        canvas.box("poly", x, y, x + w, top)
+        canvas.box("polyshort", x, y + POLY_HEAD, x + w, y + POLY_HEAD + l)
+        cx = x + w / 2
+        span = POLY_HEAD_CUTS * CONTACT + (POLY_HEAD_CUTS - 1) * CONTACT_SPACE
+        self.ends = []
+        for y0 in (y, top - POLY_HEAD):
+            centre = y0 + POLY_HEAD / 2
+            bottom = down(centre - span / 2)
+            for k in range(POLY_HEAD_CUTS):
+                cy = bottom + k * (CONTACT + CONTACT_SPACE)
+                canvas.box("licon", cx - CONTACT / 2, cy, cx + CONTACT / 2, cy + CONTACT)
+            canvas.box("npc", cx - CONTACT / 2 - 0.1, bottom - 0.1, cx + CONTACT / 2 + 0.1, bottom + span + 0.1)
+            canvas.box("li", x, y0, x + w, y0 + POLY_HEAD)
+            canvas.cuts("mcon", x, y0, x + w, y0 + POLY_HEAD, CONTACT, MCON_SPACE, margin=0.08)
+            canvas.box("met1", x + 0.03, y0 + 0.03, x + w - 0.03, y0 + POLY_HEAD - 0.03)
+            self.ends.append((snap(cx), snap(centre)))
+
+    @property
+    def bottom(self):
+        return self.ends[0]
+
+    @property
+    def top(self):
+        return self.ends[1]
+
+
+class CentredFinger:
+    """One finger with its gate contact straight above the strip, so the device is its own mirror image.
+
+    Columns from the left: first, second.
+    """
+
+    def __init__(self, canvas, x, y, kind, w, l, lvt=False):
+        self.w, self.l = w, l
+        self.length = 2 * SD + l
+        canvas.box("diff", x, y, x + self.length, y + w)
+        gx = x + SD + l / 2
+        runner = y + w + 0.325
+        canvas.box("poly", gx - l / 2, y - 0.13, gx + l / 2, runner)
+        canvas.poly_contact(gx, runner)
+        canvas.mcon(gx, runner, pad=False)
+        self.gate = (snap(gx), snap(runner))
+        self.columns = [snap(x + SD / 2), snap(x + self.length - SD / 2)]
+        for cx in self.columns:
+            strip_column(canvas, cx, y, w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        canvas.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + w + 0.125)
+        if lvt:
+            canvas.box("lvtn", x - 0.18 + SD, y - 0.18, x + self.length - SD + 0.18, y + w + 0.18)
+        self.bbox = (x, y, x + self.length, runner + 0.165)

@@ -11,6 +11,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import ea  # noqa: E402
+import efuse  # noqa: E402
+import fuse_links  # noqa: E402
 import ladder  # noqa: E402
 import ref  # noqa: E402
 
@@ -31,13 +33,16 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     # Draw each leaf on its own
-    for module in (ref, ladder, ea, pass_device):
+    for module in (ref, ladder, ea, pass_device, efuse, fuse_links):
         layout = new_layout()
         cell = module.draw(layout)
         path = OUT / f"{cell.name}.gds"
         layout.write(str(path))
         box = cell.dbbox()
         print(f"refcore: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
+        if module is fuse_links:
+            heads, fewest = fuse_links.write_heads(cell, OUT)
+            print(f"refcore: wrote {heads} ({fewest} contacts in the smallest head)")
 
     # Stack the ladder under the reference for the area and the plot
     layout = new_layout()
