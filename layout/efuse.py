@@ -6,9 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (CONTACT, DROP, MCON_SPACE, SPINE, TRACK, VIA1, VIA1_SPACE, VIA2, Canvas,  # noqa: E402
-                     CentredFinger, Mos, PolyStrip, Resistor, mim_unit, resistor_markers, snap, tap_ring,
-                     via1_column, via3_landing)
+from devices import (CONTACT, DROP, SD, SD_INNER, SPINE, TRACK, VIA2, Canvas, CentredFinger, Mos,  # noqa: E402
+                     PolyStrip, Resistor, mim_unit, resistor_markers, snap, tap_ring, via1_column, via3_landing)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -84,6 +83,17 @@ SHARED_MOS = {
 # LVS adds the segments in series.
 SHARED_RES = {"xrdel": (0.35, 200, 2, "en", "rdc")}
 
+# Shared row: pairs of an nfet below the channel and a pfet above it, whose columns line up,
+# from the left; the channel levels keep every drop from below clear of every drop from above.
+SHARED_PAIRS = [("xpokbn", "xpokbp"), ("xpokhn", "xpokhp"), ("xrdbn", "xrdbp"), ("xenn", "xenp"),
+                ("xdl1n", "xdl1p"), ("xdl2n", "xdl2p"), ("xeqn1", "xeqp2"), ("xeqn2", "xeqp1"),
+                ("xmrgbn", "xmrgbp"), ("xmrghn", "xmrghp"), ("xcdel", None)]
+SHARED_LEVELS = [["vss"], ["pok"], ["rd"], ["mrg"], ["pokb"], ["pokh"], ["rdb"], ["rdc"], ["rddb"], ["rdd"],
+                 ["eq"], ["eqm"], ["mrgb"], ["mrgh"], ["en"], ["vin"]]
+SHARED_SPINES = ["vss", "vin", "en", "eq", "pokb", "pokh", "mrgh", "rdc"]
+SPINE_PITCH = 0.8
+RES_GAP = 0.4
+
 # Rows of one slice from the bottom, in rings: name, ring kind, ring net, arrangement.
 # A mirrored row lists (device, outer net, inner net) outward from the centre line on each side,
 # with the gate pads outward, and may hold one centred device. A packed row lists devices from the left.
@@ -134,8 +144,8 @@ SPINES = {"a": -0.8, "b": 0.8, "ab": -1.6, "bb": 1.6, "pg": -2.4, "pgate": 2.4, 
 # Ports: per bit, and shared
 PORTS = ["vin", "vss", "rd", "pok", "mrg"] + [f"{name}{bit}" for name in ("pg", "f", "fuse") for bit in BITS]
 
-# Program switch straps. The kit allows 2.8 mA/um of met2, 6.8 mA/um of met3 and 0.48 mA a
-# via2 (DCCURRENTDENSITY AVERAGE in the sky130 tech LEF); the program current is 12 mA.
+# Program switch straps and trunks. The kit allows 2.8 mA/um of met2 and 6.8 mA/um of met3
+# (DCCURRENTDENSITY AVERAGE in the sky130 tech LEF), and the program current is 12 mA.
 PROGRAM_MA = 12.0
 MET2_MA_PER_UM = 2.8
 MET3_MA_PER_UM = 6.8
@@ -171,7 +181,7 @@ def model_of(name):
 
 def length_of(name):
     model, w, l, fingers = model_of(name)[:4]
-    return 2 * 0.29 + fingers * l + (fingers - 1) * 0.33
+    return 2 * SD + fingers * l + (fingers - 1) * SD_INNER
 
 
 def check_tables():
@@ -194,13 +204,20 @@ def check_tables():
     for name in SLICE_MOS:
         if placed.get(name) != 1:
             raise ValueError(f"{name} is placed {placed.get(name, 0)} times")
+    sizes = {name: entry[:4] for name, entry in SLICE_MOS.items()}
+    sizes.update({name: entry[:2] for name, entry in {**SLICE_RES, **SLICE_CAP}.items()})
     for left, right in MIRROR:
-        for table in (SLICE_MOS, SLICE_RES, SLICE_CAP):
-            if left in table and table[left][:4 if table is SLICE_MOS else 2] != table[right][:4 if table is SLICE_MOS else 2]:
-                raise ValueError(f"{left} and {right} differ in size")
+        if sizes[left] != sizes[right]:
+            raise ValueError(f"{left} and {right} differ in size")
+    shared = [name for pair in SHARED_PAIRS for name in pair if name]
+    if sorted(shared) != sorted(SHARED_MOS):
+        raise ValueError("the shared row does not hold every shared device once")
+    for lower, upper in SHARED_PAIRS:
+        if upper and length_of(lower) != length_of(upper):
+            raise ValueError(f"{lower} and {upper} do not line up")
     model, w, l, fingers = SLICE_MOS["xprog"][:4]
     strap = (w / fingers - (len(PROG_STRAPS) - 1) * STRAP_GAP) / len(PROG_STRAPS)
-    if PROG_STRAPS.count("f") * strap * (MET2_MA_PER_UM + MET3_MA_PER_UM) < PROGRAM_MA:
+    if min(PROG_STRAPS.count(net) for net in ("f", "vss")) * strap * (MET2_MA_PER_UM + MET3_MA_PER_UM) < PROGRAM_MA:
         raise ValueError("the program switch straps carry less than the program current")
     if min(F_TRUNK * MET3_MA_PER_UM, VSS_TRUNK * (MET2_MA_PER_UM + MET3_MA_PER_UM), VSS_BUS * MET2_MA_PER_UM) < PROGRAM_MA:
         raise ValueError("a program current trunk is too narrow")
@@ -579,7 +596,6 @@ def draw_slice(layout):
 
     points["f"] = canvas.port_f
     points["buses"] = buses
-    points["top"] = top
     points["caps_top"] = caps_top
     return canvas.cell, points
 
@@ -611,25 +627,23 @@ def draw(layout):
 
     draw_shared(canvas, points)
 
+    # Check that every port has a label
+    labels = set()
+    for key, index in canvas.index.items():
+        if key.endswith("_label"):
+            labels |= {shape.text_string for shape in canvas.cell.shapes(index).each() if shape.is_text()}
+    missing = [net for net in PORTS if net not in labels]
+    if missing:
+        raise ValueError(f"no label on {', '.join(missing)}")
+
     box = canvas.cell.bbox()
     canvas.cell.transform(db.Trans(-box.left, -box.bottom))
     return canvas.cell
 
 
-# Shared row: pairs of an nfet below the channel and a pfet above it, whose columns line up,
-# from the left; the channel levels keep every drop from below clear of every drop from above.
-SHARED_PAIRS = [("xpokbn", "xpokbp"), ("xpokhn", "xpokhp"), ("xrdbn", "xrdbp"), ("xenn", "xenp"),
-                ("xdl1n", "xdl1p"), ("xdl2n", "xdl2p"), ("xeqn1", "xeqp2"), ("xeqn2", "xeqp1"),
-                ("xmrgbn", "xmrgbp"), ("xmrghn", "xmrghp"), ("xcdel", None)]
-SHARED_LEVELS = [["vss"], ["pok"], ["rd"], ["mrg"], ["pokb"], ["pokh"], ["rdb"], ["rdc"], ["rddb"], ["rdd"],
-                 ["eq"], ["eqm"], ["mrgb"], ["mrgh"], ["en"], ["vin"]]
-SHARED_SPINES = ["vss", "vin", "en", "eq", "pokb", "pokh", "mrgh", "rdc"]
-SPINE_PITCH = 0.8
-RES_GAP = 0.4
 
-
-def shared_columns(name, upper):
-    """Columns of a shared device from the left, source first, as its partner's line up"""
+def shared_columns(name):
+    """Columns of a shared device from the left, source first, so that each pair lines up"""
     _, _, _, _, drain, _, source, _ = SHARED_MOS[name]
     return [source, drain]
 
@@ -660,7 +674,7 @@ def draw_shared(canvas, points):
     lower_drops, upper_drops = [], []
     lower_top, upper_rows = ny, []
     for (lower, upper), width in zip(SHARED_PAIRS, widths):
-        mos, found = place_mos(canvas, lower, x, ny, shared_columns(lower, False))
+        mos, found = place_mos(canvas, lower, x, ny, shared_columns(lower))
         lower_drops += found
         lower_top = max(lower_top, mos.bbox[3])
         upper_rows.append((upper, x))
@@ -679,7 +693,7 @@ def draw_shared(canvas, points):
     for upper, x in upper_rows:
         if upper is None:
             continue
-        mos, found = place_mos(canvas, upper, x, py, shared_columns(upper, True), flip=True)
+        mos, found = place_mos(canvas, upper, x, py, shared_columns(upper), flip=True)
         upper_drops += found
         p_top = max(p_top, mos.bbox[3])
         p_right = max(p_right, mos.bbox[2])
