@@ -132,10 +132,12 @@ xlp5 vin_p fp5 link_intact
 
 * Program current through an intact link
 * The tester holds VIN at 1.98 V while it programs. Only link 0 conducts, so both of
-* its contacted heads are put at its lower end. Extraction gives no resistance, so the
-* heads' contact resistance comes from the contact count of the drawn links.
+* its contacted heads are put at its lower end. Extraction gives no resistance, and the
+* link model covers the neck alone, so each head's resistance is solved from the drawn
+* poly and cuts when the links are drawn.
 .include $ROOT/build/layout/fuse_links_heads.spice
 .csparam rhead_cs={rhead}
+.csparam rcuts_cs={rcuts}
 vprog vprog 0 1.98
 vprogi vprog pt 0
 xplinks pt fr5 fr4 fr3 fr2 fr1 pl0 fuse_links
@@ -174,8 +176,10 @@ let iprog = i(vprogi)
 let program_ma = 1e3*iprog
 let ron_ohm = v(fr0)/iprog
 let rhead_ohm = rhead_cs
+let rcuts_ohm = rcuts_cs
 echo "ron_ohm = $&ron_ohm"
 echo "rhead_ohm = $&rhead_ohm"
+echo "rcuts_ohm = $&rcuts_ohm"
 echo "program_ma = $&program_ma"
 if reads_cs lt 0.5
   quit

@@ -4,6 +4,9 @@ import os
 import sys
 
 import klayout.db as db
+import numpy as np
+import scipy.sparse as sparse
+import scipy.sparse.linalg as sparse_linalg
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import CONTACT, CONTACT_SPACE, LAYERS, MCON_SPACE, Canvas, snap  # noqa: E402
@@ -25,6 +28,12 @@ HEAD_WIDTH = 4.6
 HEAD_CUTS = (12, 5)
 CONTACT_OHM = 152.0
 MIN_CUTS = 16
+
+# Head resistance from the drawn poly and cuts: the kit's typical poly sheet, and the grid
+# and length of neck over which the field is solved
+SHEET_OHM = 48.2
+GRID = 0.01
+NECK_PIECE = 0.5
 
 # The program current reaches 12 mA. The kit allows 2.8 mA/um of met1 and 0.36 mA a mcon
 # (DCCURRENTDENSITY AVERAGE in the sky130 tech LEF).
@@ -129,33 +138,104 @@ def draw(layout):
     return cell
 
 
-def head_counts(cell):
-    """Count the licon cuts inside each head, a head being the link poly off the neck marker"""
+def boxes(region, dbu):
+    """The boxes of a region drawn from rectangles, in um"""
+    found = []
+    for polygon in region.each():
+        if not polygon.is_box():
+            raise ValueError("a head or neck is not a rectangle")
+        box = polygon.bbox()
+        found.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return found
+
+
+def head_resistance(head, neck, cuts, dbu):
+    """Resistance from a neck cross-section NECK_PIECE before the head to the metal over its cuts.
+
+    The head poly and the neck are solved as a resistive sheet on a square grid, and every cut
+    joins the poly under it to the metal through CONTACT_OHM spread over its area. Current leaves
+    the neck's narrow mouth and crowds into the cuts nearest it, so the head takes far more than
+    CONTACT_OHM over the number of cuts.
+    """
+    (hx0, hy0, hx1, hy1), = boxes(head, dbu)
+    (nx0, ny0, nx1, ny1), = boxes(neck, dbu)
+    upward = ny1 <= hy0 + 1e-6
+    piece = (nx0, ny1 - NECK_PIECE, nx1, ny1) if upward else (nx0, ny0, nx1, ny0 + NECK_PIECE)
+    x0, x1 = min(hx0, nx0), max(hx1, nx1)
+    y0, y1 = min(hy0, piece[1]), max(hy1, piece[3])
+    columns, rows = int(round((x1 - x0) / GRID)), int(round((y1 - y0) / GRID))
+    x = x0 + (np.arange(columns) + 0.5) * GRID
+    y = y0 + (np.arange(rows) + 0.5) * GRID
+    xs, ys = np.meshgrid(x, y, indexing="ij")
+
+    def inside(box):
+        return (xs > box[0]) & (xs < box[2]) & (ys > box[1]) & (ys < box[3])
+
+    sheet = inside((hx0, hy0, hx1, hy1)) | inside(piece)
+    contact = np.zeros_like(sheet)
+    for cut in boxes(cuts, dbu):
+        contact |= inside(cut)
+    cut_area = (CONTACT * CONTACT)
+
+    # Join neighbouring cells of the sheet and tie the cut cells to the metal
+    index = np.arange(sheet.size).reshape(sheet.shape)
+    flat = sheet.ravel()
+    rows_, cols_, values = [], [], []
+    for a, b in ((index[:-1, :], index[1:, :]), (index[:, :-1], index[:, 1:])):
+        a, b = a.ravel(), b.ravel()
+        keep = flat[a] & flat[b]
+        a, b = a[keep], b[keep]
+        g = np.full(a.size, 1.0 / SHEET_OHM)
+        rows_ += [a, b, a, b]
+        cols_ += [b, a, a, b]
+        values += [-g, -g, g, g]
+    matrix = sparse.coo_matrix((np.concatenate(values), (np.concatenate(rows_), np.concatenate(cols_))),
+                               shape=(sheet.size, sheet.size)).tocsr()
+    matrix = matrix + sparse.diags(contact.ravel() * (GRID * GRID / cut_area) / CONTACT_OHM)
+
+    # Drive 1 A into the far end of the neck piece and read its mean voltage
+    end = index[:, 0] if upward else index[:, -1]
+    end = end[flat[end]]
+    current = np.zeros(sheet.size)
+    current[end] = 1.0 / end.size
+    solved = np.zeros(sheet.size)
+    solved[flat] = sparse_linalg.spsolve(matrix[flat][:, flat].tocsc(), current[flat])
+    return solved[end].mean() - SHEET_OHM * NECK_PIECE / (nx1 - nx0)
+
+
+def heads_of(cell):
+    """Each head with its neck and its cuts, a head being the link poly off the neck marker"""
     layout = cell.layout()
     poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
     neck = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["polyshort"])))
     licon = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["licon"])))
-    counts = []
+    found = []
     for head in (poly - neck).each_merged():
-        counts.append(licon.inside(db.Region(head)).count())
-    return counts
+        head = db.Region(head)
+        touching = neck.interacting(head)
+        found.append((head, touching, licon.inside(head)))
+    return found
 
 
 def write_heads(cell, folder):
-    """Write the head resistance for the benches, from the fewest contacts in any head."""
-    counts = head_counts(cell)
-    if len(counts) != 2 * len(LINKS):
-        raise ValueError(f"found {len(counts)} heads, {len(LINKS)} links have {2 * len(LINKS)}")
-    fewest = min(counts)
+    """Write the worst head resistance for the benches, solved from the drawn heads."""
+    heads = heads_of(cell)
+    if len(heads) != 2 * len(LINKS):
+        raise ValueError(f"found {len(heads)} heads, {len(LINKS)} links have {2 * len(LINKS)}")
+    fewest = min(cuts.count() for _, _, cuts in heads)
     if fewest < MIN_CUTS:
         raise ValueError(f"a head holds {fewest} contacts, fewer than {MIN_CUTS}")
+    dbu = cell.layout().dbu
+    worst = max(head_resistance(head, neck, cuts, dbu) for head, neck, cuts in heads)
     path = os.path.join(folder, HEADS_FILE)
     with open(path, "w") as out:
         out.write("* Fuse link head resistance\n")
-        out.write(f"* Generated by layout/fuse_links.py from the drawing: {CONTACT_OHM:g} ohm a poly contact over "
-                  f"{fewest} licon cuts, the fewest in any of its {len(counts)} heads.\n")
-        out.write(f".param rhead = {CONTACT_OHM / fewest:.4g}\n")
-    return path, fewest
+        out.write("* Generated by layout/fuse_links.py from the drawing. rhead is the worst head, solved as a\n")
+        out.write(f"* {SHEET_OHM:g} ohm a square poly sheet from the neck into {CONTACT_OHM:g} ohm cuts; rcuts is\n")
+        out.write(f"* {CONTACT_OHM:g} ohm over the {fewest} cuts of the smallest head, as if each carried an equal share.\n")
+        out.write(f".param rhead = {worst:.4g}\n")
+        out.write(f".param rcuts = {CONTACT_OHM / fewest:.4g}\n")
+    return path, fewest, worst
 
 
 if __name__ == "__main__":
@@ -166,7 +246,7 @@ if __name__ == "__main__":
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "fuse_links.gds")
     layout.write(path)
-    heads, fewest = write_heads(cell, folder)
+    heads, fewest, worst = write_heads(cell, folder)
     box = cell.dbbox()
     print(f"fuse_links: wrote {os.path.relpath(path, ROOT)}, {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    print(f"fuse_links: wrote {os.path.relpath(heads, ROOT)}, {fewest} contacts in the smallest head")
+    print(f"fuse_links: wrote {os.path.relpath(heads, ROOT)}, {fewest} contacts in the smallest head, {worst:.1f} ohm in the worst")

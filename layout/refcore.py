@@ -43,8 +43,8 @@ def main():
         box = cell.dbbox()
         print(f"refcore: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
         if module is fuse_links:
-            heads, fewest = fuse_links.write_heads(cell, OUT)
-            print(f"refcore: wrote {heads} ({fewest} contacts in the smallest head)")
+            heads, fewest, worst = fuse_links.write_heads(cell, OUT)
+            print(f"refcore: wrote {heads} ({fewest} contacts in the smallest head, {worst:.1f} ohm in the worst)")
 
     # Stack the ladder under the reference for the area and the plot
     layout = new_layout()
