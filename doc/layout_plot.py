@@ -12,7 +12,8 @@ LAYOUT = ROOT / "build" / "layout"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 # Cell, image width and height in pixels
-PLOTS = [("refcore", 1000, 540), ("ea", 700, 1000), ("pass", 600, 1000)]
+PLOTS = [("refcore", 1000, 540), ("ea", 700, 1000), ("pass", 600, 1000), ("comparator", 620, 1000),
+         ("por", 460, 1000), ("efuse", 820, 1000), ("fuse_links", 660, 200)]
 
 # Show the layers that carry the drawing, leave markers and labels out
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (86, 20), (89, 44)}

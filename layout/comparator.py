@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (SD, SD_INNER, SPINE, STRAP, Canvas, Channel, Mos, mim_bank, snap, spine,  # noqa: E402
-                     tap_ring, via3_landing)
+from devices import (SD, SD_INNER, SPINE, STRAP, Canvas, Channel, Mos, columns_of, mim_bank, snap,  # noqa: E402
+                     spine, tap_ring, to_origin, track_order, via3_landing, write_leaf)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -160,25 +160,7 @@ class Mirrored(Canvas):
 
 def strip_columns(strip, rail):
     """Model, finger width, length, gate net and the net of every column of one strip"""
-    first = strip[0][0]
-    if first in DUMMY:
-        model, finger, l = DUMMY[first]
-        fingers = sum(count for _, count in strip)
-        return model, finger, l, rail, [rail] * (fingers + 1)
-
-    model, width, l, fingers, _, gate, source, _ = MOS[first]
-    finger = width / fingers
-    columns = [source]
-    for name, count in strip:
-        m, width, length, total, drain, g, source, _ = MOS[name]
-        if (m, width / total, length, g) != (model, finger, l, gate):
-            raise ValueError(f"{name} cannot share a strip with {first}")
-        if columns[-1] not in (source, drain):
-            raise ValueError(f"{name} does not meet the column before it")
-        other = {source: drain, drain: source}
-        for _ in range(count):
-            columns.append(other[columns[-1]])
-    return model, snap(finger), l, gate, columns
+    return columns_of(strip, rail, MOS, DUMMY)
 
 
 def strip_length(fingers, l):
@@ -299,8 +281,7 @@ class Slots:
 
 
 def order(nets):
-    known = [net for net in ORDER if net in nets]
-    return known + sorted(net for net in nets if net not in ORDER)
+    return track_order(nets, ORDER)
 
 
 def place_left(canvas, mirror, x_right, y, strips, rail):
@@ -505,18 +486,8 @@ def draw(layout):
             raise ValueError(f"net {net} has no spine to carry its label")
         canvas.label("met2", net, x, y_label)
 
-    # Move the lower left corner to the origin
-    box = canvas.cell.bbox()
-    canvas.cell.transform(db.Trans(-box.left, -box.bottom))
-    return canvas.cell
+    return to_origin(canvas.cell)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    path = os.path.join(ROOT, "build", "layout", "comparator.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"comparator: wrote {os.path.relpath(path, ROOT)}, {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    write_leaf(draw, os.path.join(ROOT, "build", "layout"))

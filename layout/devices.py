@@ -1,6 +1,7 @@
 """SKY130 device shapes for the reference core"""
 
 import math
+import os
 
 import klayout.db as db
 
@@ -576,3 +577,242 @@ class CentredFinger:
         if lvt:
             canvas.box("lvtn", x - 0.18 + SD, y - 0.18, x + self.length - SD + 0.18, y + w + 0.18)
         self.bbox = (x, y, x + self.length, runner + 0.165)
+
+
+# Strips of fingers and strings of resistors from placement tables
+
+def columns_of(strip, rail, mos, dummy=None):
+    """Model, finger width, length, gate net and the net of every column of one strip.
+
+    A strip lists (device, fingers) pairs from mos, whose entries read model, total width,
+    length, fingers, drain, gate, source and bulk. A strip that starts with a dummy of dummy
+    has every column and its gate on rail.
+    """
+    first = strip[0][0]
+    if dummy and first in dummy:
+        model, finger, l = dummy[first]
+        fingers = sum(count for _, count in strip)
+        return model, finger, l, rail, [rail] * (fingers + 1)
+
+    model, width, l, fingers, _, gate, source, _ = mos[first]
+    finger = width / fingers
+    columns = [source]
+    for name, count in strip:
+        m, width, length, total, drain, g, source, _ = mos[name]
+        if (m, width / total, length, g) != (model, finger, l, gate):
+            raise ValueError(f"{name} cannot share a strip with {first}")
+        if columns[-1] not in (source, drain):
+            raise ValueError(f"{name} does not meet the column before it")
+        other = {source: drain, drain: source}
+        for _ in range(count):
+            columns.append(other[columns[-1]])
+    return model, snap(finger), l, gate, columns
+
+
+def track_order(nets, order):
+    """The nets in the order of a channel's tracks, those the table does not name last"""
+    known = [net for net in order if net in nets]
+    return known + sorted(net for net in nets if net not in order)
+
+
+def gather_channel(canvas, y, drops, order, extra=(), pitch=0.5):
+    """A channel at y in the given track order with every (net, x, y_from) drop run up into it."""
+    channel = Channel(canvas, y, track_order({net for net, _, _ in drops} | set(extra), order), pitch=pitch)
+    for drop in drops:
+        channel.drop(*drop)
+    return channel
+
+
+def strip_row(canvas, x, y, row, rail, skip, columns_of, gap):
+    """Draw one row of strips from x; return its drops, right edge and top.
+
+    columns_of(strip, rail) gives the strip's model, finger, length, gate and columns.
+    """
+    drops = []
+    top = y
+    for strip in row:
+        model, w, l, gate, columns = columns_of(strip, rail)
+        mos = Mos(canvas, x, y, model[0], w, l, fingers=len(columns) - 1, lvt=model.endswith("lvt"))
+        drops += [(net, cx, y + w) for cx, net in zip(mos.columns, columns) if net not in skip]
+        drops.append((gate, *mos.gate))
+        x = mos.bbox[2] + gap
+        top = max(top, mos.bbox[3] + 0.02)
+    return drops, x - gap, top
+
+
+def resistor_string(canvas, x, y, segments, outer, gap):
+    """Draw res_high_po strips from (x, y) under one set of markers and join neighbours in met1.
+
+    segments are (name, w, l, a, b) from left to right, a dummy named "dummy". Both ends of
+    every inner node are put on one side by following the chain, so a node that joins two
+    neighbours needs only a short met1 link. Returns the other ends as {"top": drops,
+    "bottom": drops} of (net, x, y), the right edge and the top.
+    """
+    side = {}
+    ends = []
+    for name, w, l, a, b in segments:
+        if name == "dummy":
+            ends.append(("bottom", "top"))
+            continue
+        if a in side:
+            a_side = side[a]
+        elif b in side:
+            a_side = "top" if side[b] == "bottom" else "bottom"
+        else:
+            a_side = "bottom"
+        b_side = "top" if a_side == "bottom" else "bottom"
+        for net, s in ((a, a_side), (b, b_side)):
+            if net not in outer:
+                side[net] = s
+        ends.append((a_side, b_side))
+
+    # Place the strips under one set of markers
+    strips = []
+    cursor = x
+    for name, w, l, a, b in segments:
+        strips.append(Resistor(canvas, cursor, y, w, l))
+        cursor += w + gap
+    right = cursor - gap
+    top = y + max(strip.height for strip in strips)
+    resistor_markers(canvas, x, y, right, top)
+
+    # Gather the ends of every net on each side
+    points = {"top": {}, "bottom": {}}
+    for index, ((name, w, l, a, b), sides, strip) in enumerate(zip(segments, ends, strips)):
+        for net, s in zip((a, b), sides):
+            points[s].setdefault(net, []).append((index, strip.top if s == "top" else strip.bottom))
+
+    # Join neighbours in met1 and leave every other end for a channel
+    drops = {"top": [], "bottom": []}
+    for s, nets in points.items():
+        for net, found in nets.items():
+            if net not in outer and len(found) == 2 and abs(found[0][0] - found[1][0]) == 1:
+                (_, (x0, y0)), (_, (x1, _)) = found
+                canvas.hwire("met1", x0, x1, y0, 0.5)
+            else:
+                drops[s] += [(net, px, py) for _, (px, py) in found]
+    return drops, right, top
+
+
+def corridor_spines(canvas, channels, nets, corridor, pitch):
+    """Give each net a met3 spine in the corridor from x = corridor, joined to every channel it reaches.
+
+    Finishes the channels and returns each spine as net: (x, height of its first track).
+    """
+    spines = {}
+    for k, net in enumerate(nets):
+        x = snap(corridor + (k + 0.5) * pitch)
+        holders = [channel for channel in channels if channel.reach.get(net)]
+        if not holders:
+            raise ValueError(f"net {net} reaches no channel")
+        for channel in holders:
+            channel.touch(net, x)
+        spine(canvas, x, [channel.tracks[net] for channel in holders])
+        spines[net] = (x, holders[0].tracks[net])
+    for channel in channels:
+        channel.finish()
+    return spines
+
+
+def strap_mims(canvas, straps, spines):
+    """Run each MIM plate's (net, height, plate, bank) strap from its net's spine in met4."""
+    for net, height, plate, bank in straps:
+        x, y_track = spines[net]
+        low, high = sorted((height, y_track))
+        canvas.vwire("met3", x, low, high, SPINE)
+        via3_landing(canvas, x, height)
+        if plate == "top":
+            mim_top_strap(canvas, bank, x - 0.5, height)
+        else:
+            mim_bottom_strap(canvas, bank, x - 0.5, height)
+
+
+def label_nets(canvas, nets, spines, channels):
+    """Label each net in met2 on its spine, or else where it first meets a channel's track."""
+    for net in nets:
+        if net in spines:
+            canvas.label("met2", net, *spines[net])
+            continue
+        holder = next((channel for channel in channels if channel.reach.get(net)), None)
+        if holder is None:
+            raise ValueError(f"net {net} reaches no track")
+        canvas.label("met2", net, min(holder.reach[net]) + 0.05, holder.tracks[net])
+
+
+def to_origin(cell):
+    """Move the cell's lower left corner to the origin and return the cell."""
+    box = cell.bbox()
+    cell.transform(db.Trans(-box.left, -box.bottom))
+    return cell
+
+
+def write_leaf(draw, folder):
+    """Draw one leaf into a layout of its own and write it as folder/{cell}.gds; return the layout and the cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{cell.name}.gds")
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{cell.name}: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
+    return layout, cell
+
+
+def table_segments(names, table, dummy):
+    """Resistor segments for resistor_string from a left-to-right list of table names, "dummy" for a dummy strip."""
+    return [("dummy", *dummy, "vss", "vss") if name == "dummy" else (name, *table[name]) for name in names]
+
+
+def string_channels(canvas, x, y, segments, outer, gap, order):
+    """Draw a resistor string with a channel under it and one over it; return the channels, right edge and top."""
+    drops, right, top = resistor_string(canvas, x, y, segments, outer, gap)
+    below = track_order({net for net, _, _ in drops["bottom"]}, order)
+    channels = [gather_channel(canvas, y - 0.8 - (len(below) - 1) * 0.5 - 0.3, drops["bottom"], order),
+                gather_channel(canvas, top + 0.8, drops["top"], order)]
+    return channels, right, top
+
+
+def centred_ring_right(x, right):
+    """Widen a ring from x until its row of tap contacts is centred with room at both ends.
+
+    tap_ring centres its contacts along the top and bottom, and some widths leave the
+    end contacts 0.115 from the end of the tap, under the 0.12 of licon.7.
+    """
+    pitch = 0.34
+    count = math.ceil((right - x + 0.14) / pitch - 1e-6)
+    return snap(x + count * pitch - 0.14)
+
+
+def ring_block(canvas, x, y, kind, rail, rows, skip, columns_of_strip, order, gap=0.4, margin=0.6, widen=None):
+    """Draw rows of strips in a guard ring whose inner corner is (x, y), with a channel over each row.
+
+    The ring is closed over the last row and tied to rail from the channel above it.
+    widen(x, right) may move the ring's right edge out. Returns the channels and the ring's box.
+    """
+    channels = []
+    cursor = y + margin
+    right = x
+    for row in rows[:-1]:
+        drops, edge, top = strip_row(canvas, x + margin, cursor, row, rail, skip, columns_of_strip, gap)
+        right = max(right, edge)
+        channels.append(gather_channel(canvas, top + 0.3, drops, order))
+        cursor = channels[-1].top + 0.5
+    drops, edge, top = strip_row(canvas, x + margin, cursor, rows[-1], rail, skip, columns_of_strip, gap)
+    right = max(right, edge) + 0.4
+    ring = tap_ring(canvas, x, y, widen(x, right) if widen else right, top + 0.45, kind)
+    channels.append(gather_channel(canvas, ring[3] + 0.585, drops, order, [rail]))
+    tie = x + 0.2
+    canvas.mcon(tie, ring[3], pad=False)
+    channels[-1].drop(rail, tie, ring[3])
+    return channels, ring
+
+
+def shared_nets(channels):
+    """The nets that reach more than one of the channels, which need a spine to join them"""
+    held = {}
+    for channel in channels:
+        for net in channel.tracks:
+            if channel.reach.get(net):
+                held[net] = held.get(net, 0) + 1
+    return {net for net, count in held.items() if count > 1}

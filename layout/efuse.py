@@ -7,7 +7,8 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (CONTACT, DROP, SD, SD_INNER, SPINE, TRACK, VIA2, Canvas, CentredFinger, Mos,  # noqa: E402
-                     PolyStrip, Resistor, mim_unit, resistor_markers, snap, tap_ring, via1_column, via3_landing)
+                     PolyStrip, Resistor, mim_unit, resistor_markers, snap, tap_ring, via1_column,
+                     via3_landing, write_leaf)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -749,11 +750,4 @@ def draw_shared(canvas, points):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    path = os.path.join(ROOT, "build", "layout", "efuse.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"efuse: wrote {os.path.relpath(path, ROOT)}, {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    write_leaf(draw, os.path.join(ROOT, "build", "layout"))

@@ -9,7 +9,7 @@ import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import CONTACT, CONTACT_SPACE, LAYERS, MCON_SPACE, Canvas, snap  # noqa: E402
+from devices import (CONTACT, CONTACT_SPACE, LAYERS, MCON_SPACE, Canvas, snap)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import CONTACT, DROP, SD, Canvas, Channel, Mos, Resistor, resistor_markers, snap, tap_ring  # noqa: E402
+from devices import (CONTACT, DROP, SD, Canvas, Channel, Mos, Resistor, resistor_markers, snap,  # noqa: E402
+                     tap_ring, write_leaf)
 
 TAPS = 64
 UNIT = (5.73, 2.42)
@@ -176,11 +177,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    out = Path(__file__).resolve().parent.parent / "build" / "layout" / "ladder.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.dbbox()
-    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    write_leaf(draw, str(Path(__file__).resolve().parent.parent / "build" / "layout"))

@@ -7,8 +7,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (CONTACT, DROP, MCON_SPACE, STACK_STEP, VIA1, VIA1_SPACE, Canvas, Channel,  # noqa: E402
-                     FlankedFinger, Mos, Resistor, mim_unit, resistor_markers, snap, tap_ring, via1_column,
-                     via_ladder)
+                     FlankedFinger, Mos, Resistor, mim_unit, resistor_markers, snap, tap_ring,
+                     via1_column, via_ladder, write_leaf)
 
 # Pass device: model, finger width, length, fingers, rows
 PASS = ("pfet_01v8", 10, 0.2, 160, 5)
@@ -380,11 +380,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    out = Path(__file__).resolve().parent.parent / "build" / "layout" / "pass.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.dbbox()
-    print(f"pass: wrote {out}, {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    write_leaf(draw, str(Path(__file__).resolve().parent.parent / "build" / "layout"))

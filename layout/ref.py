@@ -6,7 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, Channel, Mos, Resistor, resistor_markers, snap, spine, tap_ring  # noqa: E402
+from devices import (Canvas, columns_of, corridor_spines, label_nets, ring_block, shared_nets,  # noqa: E402
+                     string_channels, to_origin, track_order, write_leaf)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -131,25 +132,7 @@ CORRIDOR_SPINES = 12
 
 def strip_columns(strip, rail):
     """Model, finger width, length, gate net and the net of every column of one strip"""
-    first = strip[0][0]
-    if first in DUMMY:
-        model, finger, l = DUMMY[first]
-        fingers = sum(count for _, count in strip)
-        return model, finger, l, rail, [rail] * (fingers + 1)
-
-    model, width, l, fingers, _, gate, source, _ = MOS[first]
-    finger = width / fingers
-    columns = [source]
-    for name, count in strip:
-        m, width, length, total, drain, g, source, _ = MOS[name]
-        if (m, width / total, length, g) != (model, finger, l, gate):
-            raise ValueError(f"{name} cannot share a strip with {first}")
-        if columns[-1] not in (source, drain):
-            raise ValueError(f"{name} does not meet the column before it")
-        other = {source: drain, drain: source}
-        for _ in range(count):
-            columns.append(other[columns[-1]])
-    return model, finger, l, gate, columns
+    return columns_of(strip, rail, MOS, DUMMY)
 
 
 def check_fingers():
@@ -181,51 +164,12 @@ def diffusion_nets():
 
 
 def order(nets):
-    known = [net for net in ORDER if net in nets]
-    return known + sorted(net for net in nets if net not in ORDER)
-
-
-def draw_row(canvas, x, y, row, rail, skip):
-    """Draw one row of strips from x; return its drops, right edge and top."""
-    drops = []
-    top = y
-    for strip in row:
-        model, w, l, gate, columns = strip_columns(strip, rail)
-        mos = Mos(canvas, x, y, model[0], w, l, fingers=len(columns) - 1, lvt=model.endswith("lvt"))
-        drops += [(net, cx, y + w) for cx, net in zip(mos.columns, columns) if net not in skip]
-        drops.append((gate, *mos.gate))
-        x = mos.bbox[2] + STRIP_GAP
-        top = max(top, mos.bbox[3] + 0.02)
-    return drops, x - STRIP_GAP, top
-
-
-def channel_for(canvas, y, drops, extra=()):
-    channel = Channel(canvas, y, order({net for net, _, _ in drops} | set(extra)))
-    for drop in drops:
-        channel.drop(*drop)
-    return channel
+    return track_order(nets, ORDER)
 
 
 def draw_block(canvas, x, y, kind, rows, skip):
     """Draw rows in a guard ring whose inner corner is (x, y); return the channels and the top."""
-    rail = RAIL[kind]
-    channels = []
-    cursor = y + RING_MARGIN
-    right = x
-    for row in rows[:-1]:
-        drops, edge, top = draw_row(canvas, x + RING_MARGIN, cursor, row, rail, skip)
-        right = max(right, edge)
-        channels.append(channel_for(canvas, top + 0.3, drops))
-        cursor = channels[-1].top + 0.5
-    drops, edge, top = draw_row(canvas, x + RING_MARGIN, cursor, rows[-1], rail, skip)
-    right = max(right, edge)
-
-    # Close the ring over the last row and tie it from the channel above
-    ring = tap_ring(canvas, x, y, right + 0.4, top + 0.45, kind)
-    channels.append(channel_for(canvas, ring[3] + 0.585, drops, [rail]))
-    tie = x + 0.2
-    canvas.mcon(tie, ring[3], pad=False)
-    channels[-1].drop(rail, tie, ring[3])
+    channels, _ = ring_block(canvas, x, y, kind, RAIL[kind], rows, skip, strip_columns, ORDER, STRIP_GAP, RING_MARGIN)
     return channels, channels[-1].top
 
 
@@ -243,57 +187,7 @@ def resistor_segments():
 
 def draw_resistors(canvas, x, y, outer):
     """Draw the divider and xr from (x, y), join neighbours in met1; return the two channels, right edge and top."""
-    segments = resistor_segments()
-
-    # Put both ends of every inner node on one side by following the chain
-    side = {}
-    ends = []
-    for name, w, l, a, b in segments:
-        if name == "dummy":
-            ends.append(("bottom", "top"))
-            continue
-        if a in side:
-            a_side = side[a]
-        elif b in side:
-            a_side = "top" if side[b] == "bottom" else "bottom"
-        else:
-            a_side = "bottom"
-        b_side = "top" if a_side == "bottom" else "bottom"
-        for net, s in ((a, a_side), (b, b_side)):
-            if net not in outer:
-                side[net] = s
-        ends.append((a_side, b_side))
-
-    # Place the strips under one set of markers
-    strips = []
-    cursor = x
-    for name, w, l, a, b in segments:
-        strips.append(Resistor(canvas, cursor, y, w, l))
-        cursor += w + RES_GAP
-    right = cursor - RES_GAP
-    top = y + max(strip.height for strip in strips)
-    resistor_markers(canvas, x, y, right, top)
-
-    # Gather the ends of every net on each side
-    points = {"top": {}, "bottom": {}}
-    for index, ((name, w, l, a, b), sides, strip) in enumerate(zip(segments, ends, strips)):
-        for net, s in zip((a, b), sides):
-            points[s].setdefault(net, []).append((index, strip.top if s == "top" else strip.bottom))
-
-    # Join neighbours in met1 and send every other end to a channel
-    drops = {"top": [], "bottom": []}
-    for s, nets in points.items():
-        for net, found in nets.items():
-            if net not in outer and len(found) == 2 and abs(found[0][0] - found[1][0]) == 1:
-                (_, (x0, y0)), (_, (x1, _)) = found
-                canvas.hwire("met1", x0, x1, y0, 0.5)
-            else:
-                drops[s] += [(net, px, py) for _, (px, py) in found]
-
-    below = order({net for net, _, _ in drops["bottom"]})
-    channels = [channel_for(canvas, y - 0.8 - (len(below) - 1) * 0.5 - 0.3, drops["bottom"]),
-                channel_for(canvas, top + 0.8, drops["top"])]
-    return channels, right, top
+    return string_channels(canvas, x, y, resistor_segments(), outer, RES_GAP, ORDER)
 
 
 def draw(layout):
@@ -314,43 +208,16 @@ def draw(layout):
         y = top + 1.5
 
     # Join every net that reaches more than one channel with a met3 spine
-    spines = {}
-    for net in order({net for channel in channels for net in channel.tracks}):
-        holders = [channel for channel in channels if channel.reach.get(net)]
-        if len(holders) < 2:
-            continue
-        if len(spines) == CORRIDOR_SPINES:
-            raise ValueError(f"the corridor holds {CORRIDOR_SPINES} spines, and {net} needs one more")
-        x = snap(corridor + (len(spines) + 0.5) * SPINE_PITCH)
-        for channel in holders:
-            channel.touch(net, x)
-        spine(canvas, x, [channel.tracks[net] for channel in holders])
-        spines[net] = (x, holders[0].tracks[net])
-    for channel in channels:
-        channel.finish()
+    needed = order(shared_nets(channels))
+    if len(needed) > CORRIDOR_SPINES:
+        raise ValueError(f"the corridor holds {CORRIDOR_SPINES} spines, and {len(needed)} nets need one")
+    spines = corridor_spines(canvas, channels, needed, corridor, SPINE_PITCH)
 
     # Label ports and probed nets on their tracks
-    for net in PORTS + PROBED:
-        if net in spines:
-            canvas.label("met2", net, *spines[net])
-            continue
-        holder = next((channel for channel in channels if channel.reach.get(net)), None)
-        if holder is None:
-            raise ValueError(f"net {net} reaches no track")
-        canvas.label("met2", net, min(holder.reach[net]) + 0.05, holder.tracks[net])
+    label_nets(canvas, PORTS + PROBED, spines, channels)
 
-    # Move the lower left corner to the origin
-    box = canvas.cell.bbox()
-    canvas.cell.transform(db.Trans(-box.left, -box.bottom))
-    return canvas.cell
+    return to_origin(canvas.cell)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    path = os.path.join(ROOT, "build", "layout", "ref.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"ref: wrote {os.path.relpath(path, ROOT)}, {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    write_leaf(draw, os.path.join(ROOT, "build", "layout"))

@@ -17,6 +17,7 @@ import fuse_links  # noqa: E402
 import ladder  # noqa: E402
 import por  # noqa: E402
 import ref  # noqa: E402
+from devices import write_leaf  # noqa: E402
 
 # The module name is a Python keyword, so it cannot be imported by a statement
 pass_device = importlib.import_module("pass")
@@ -36,12 +37,7 @@ def main():
 
     # Draw each leaf on its own
     for module in (ref, ladder, ea, pass_device, comparator, por, efuse, fuse_links):
-        layout = new_layout()
-        cell = module.draw(layout)
-        path = OUT / f"{cell.name}.gds"
-        layout.write(str(path))
-        box = cell.dbbox()
-        print(f"refcore: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
+        _, cell = write_leaf(module.draw, str(OUT))
         if module is fuse_links:
             heads, fewest, worst = fuse_links.write_heads(cell, OUT)
             print(f"refcore: wrote {heads} ({fewest} contacts in the smallest head, {worst:.1f} ohm in the worst)")
