@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode, and rows R5.1, R5.2, R5.5, R5.6 and R5.7 from a fourth, of the current limit and the drawn loop. The figures in the R5 rows come from the clean-clone run that the README names and from the scratch runs that the design notes record. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
+The plan was read against the requirements by reviewers who took no part in it. Each row gives a case that they worked through and that failed, the fix now in the design, and the bench or test that covers it. The later rows come from a second reading of the plan. No limit was eased. The figures in the DR and R2 rows come from the ``signoff run signoff/diotra.toml`` made before the reference core was drawn, on the schematic, or from the block bench named beside them, run with ``make sim`` on the schematic at the corner named. The figures in rows R3.1, R3.7 and R3.8 come from ``signoff run signoff/refcore.toml`` on the extracted core, and from the ``ref_start`` runs on the schematic that the design notes record. The figures in rows R3.2 to R3.6 come from the ``signoff sim`` runs on the extracted core that the design notes name. Rows R4.1 to R4.11 come from a third reading, of the fuse read path and the retention mode, and rows R5.1 to R5.3 and R5.5 to R5.7 from a fourth, of the current limit, the drawn loop and the drawn fuse path. The figures in the R5 rows come from the clean-clone run that the README names and from the scratch runs that the design notes record. The figures in R4.2, R4.3, R4.7 and R4.8 come from the ``signoff sim`` runs that the design notes name, and those in the other R4 rows from the clean-clone run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - serious
      - ``xmsh`` sinks the detector's tail once the sense current shows about 3 mA of pass current.
      - ``current_limit`` and ``short_circuit`` print ``short_pp_ma``, held by ``short_circuit_swing``. Without ``xmsh`` in a scratch copy, ``current_limit`` gave 42.1 mA at ss_cold.
+   * - R5.3
+     - A 10 mA program current at 1.98 V allows 198 ohm in all. The neck takes 146 ohm at tt, and heads of four 152 ohm contacts each would add about 73 ohm, which capacitance-only extraction would not show.
+     - serious
+     - Each head of the drawn links holds 60 contacts, and the program switch is at most 20.2 ohm (ff_hot). The drawing showed that the count is not the head's resistance: solved as a sheet from the drawn poly and cuts, each head takes 45.0 ohm, because the current leaves the 0.5 um neck and crowds into the cuts nearest it. ``layout/fuse_links.py`` writes the solved head, and ``efuse`` adds two in series with the link. The program current is 7.91, 7.29 and 8.29 mA at tt, ss_cold and ff_hot, and three attempts recorded in the design notes reached at most 9.39 mA at tt, so the row is open as out of reach.
+     - ``efuse`` prints ``program_ma``, held by the project row ``program_current`` at every corner and left in ``signoff/pending``. With each head taken as 152 ohm over its 60 cuts, the same bench gives 11.85, 10.59 and 12.75 mA (run ``a0`` of the design notes), so the check moves with the part it guards.
    * - R5.5
      - A threshold from the PTAT bias alone moves by -22% to +19% over temperature, and VREF across a resistor needs a buffer whose current the retention budget must carry.
      - moderate

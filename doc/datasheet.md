@@ -2,7 +2,7 @@
 
 DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped. A retention mode holds the rail at 0.9 V with the same code for a core that keeps its state through sleep.
 
-Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 6797d24, which ran `signoff run signoff/refcore.toml`, `signoff run signoff/loop.toml` and `signoff run signoff/diotra.toml`. In that run the reference, the ladder, the amplifier and the pass device are Magic's extraction of their drawing (capacitance only), and the comparator and the read path are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the drawn blocks of commit 6797d24.
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit cdf65cf, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml`. In that run every analog block is Magic's extraction of its drawing (capacitance only), and the routes between blocks keep estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the drawn blocks of commit 6797d24, before the detector, latches and comparator were drawn.
 
 ## Pins
 
@@ -36,7 +36,7 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2007 V | 1.1990 V |
-| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1933 to 1.2066 V over all 30 samples | | |
+| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1922 to 1.2067 V over all 30 samples | | |
 | Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V |
 | Highest output, -40 to 85 C | same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V |
 | Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.5 ppm/C | 34.5 ppm/C | 42.1 ppm/C |
@@ -49,7 +49,8 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 50.7 uA | | |
 | Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 13.0 us | 16.4 us | 10.6 us |
 | Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.8 us, 0 us | 4.2 us, 0 us | 3.7 us, 0 us |
-| Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.46 mV | | |
+| Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.50 mV | | |
+| Comparator offset without mismatch | common mode 1.2 V | -1.5 to 1.5 mV | -0.52 mV | -0.46 mV | -0.59 mV |
 | Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2304 V | 1.2153 V |
 
 Releasing the 10 mA load is the largest excursion of the output in the normal mode, 135.6 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
@@ -127,12 +128,23 @@ Raising the code lowers VOUT by 0.86 to 0.93% a step (the model's `step_pct` at 
 
 Program the code found by the search before the part leaves the tester:
 
-1. Hold VIN at 1.98 V. Each blown link takes about 12 mA through its program switch of at most 19 ohm at tt.
+1. Hold VIN at 1.98 V. The program current through an intact link, its two contacted heads and its program switch is 7.91 mA at tt, 7.29 mA at ss_cold and 8.29 mA at ff_hot, below the 10 mA that the programming budget asks for (see below).
 2. Run a search as above and wait for DONE.
 3. Raise PGM. It is registered on the falling edge of TCLK like TRIM and acts only on a rising edge seen after reset with DONE high. PGM that is high before DONE, or held high through reset, does nothing until it falls and rises again.
 4. The walk arms on the next falling edge, then takes one TCLK period a fuse: bits 0 to 4 of the code, each blown only where the code has a 1, then the valid bit. The last program line falls eight falling edges after the one that first registers PGM high, 32 us at 250 kHz. A TRIM edge during the walk is ignored, and pok or RST_N falling ends the walk at once. Because the valid bit is blown last, a walk cut short leaves a part that reads as unprogrammed.
 5. Power-cycle the part with TCLK stopped and check that CODE[4:0] shows the code.
 6. Power-cycle it again with MRG high and reject the part if CODE[4:0] differs. MRG raises the sense reference to about 3.2 kohm, so a link that blew only to about 2 kohm, which could read 0 at another temperature, shows up on the tester.
+
+The program path is the link's 0.5 x 1.35 um neck, a contacted head at each end and the program switch, a 50/0.15 um nfet of 10 fingers. Each head holds 60 poly contacts, but the current leaves the narrow neck and crowds into the contacts nearest it, so each head takes 45 ohm, solved from the drawn poly and contacts by `layout/fuse_links.py`. Extraction is capacitance only, so the `efuse` bench puts the solved heads in series with the link.
+
+| Parameter | Condition | Target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Program current | VIN 1.98 V, PG high, intact link | at least 10 mA | 7.91 mA | 7.29 mA | 8.29 mA |
+| Program switch resistance | same | at most 25 ohm | 15.4 ohm | 13.5 ohm | 20.2 ohm |
+| Head resistance, solved from the drawing | typical poly sheet | | 45.0 ohm | 45.0 ohm | 45.0 ohm |
+| Contacts a head | | at least 16 | 60 | 60 | 60 |
+
+The program current is an open item. The neck and its two heads alone take more than 198 ohm at ss_cold, so no program switch reaches 10 mA there at 1.98 V. The design notes record the attempts.
 
 | Link | Normal read | Margin read |
 |---|---|---|
@@ -147,15 +159,15 @@ The Python model in `model/` predicts the output from block simulations at the s
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gap to the transistors, -40 to 85 C (limit 0.5%) | 0.0005% | 0.0005% | 0.0007% |
+| Largest gap to the transistors, -40 to 85 C (limit 0.5%) | 0.0007% | 0.0007% | 0.0009% |
 | Code found by the modelled search, against the transistors' | 18, 18 | 19, 19 | 17, 17 |
-| Untrimmed spread, 3 sigma (stretch, 5%) | 3.52% | 3.54% | 3.50% |
+| Untrimmed spread, 3 sigma (stretch, 5%) | 3.60% | 3.62% | 3.59% |
 | Reference mismatch, sigma | 0.88% | 0.87% | 0.88% |
-| Amplifier offset, sigma | 4.24 mV | 4.28 mV | 4.21 mV |
-| Comparator offset, mean and sigma (offset-only deck) | -0.23, 2.74 mV | -0.17, 2.45 mV | -0.29, 2.58 mV |
-| Output noise, 10 Hz to 10 MHz | 311 uV rms | 301 uV rms | 322 uV rms |
+| Amplifier offset, sigma | 4.37 mV | 4.40 mV | 4.36 mV |
+| Comparator offset, mean and sigma (offset-only deck) | -0.55, 3.37 mV | -0.51, 3.59 mV | -0.63, 3.15 mV |
+| Output noise, 10 Hz to 10 MHz | 298 uV rms | 288 uV rms | 309 uV rms |
 
-The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, because ngspice has no periodic noise analysis for the clocked comparator. It is small against the comparator offset, so it moves the code only for parts whose trial sits within about 1 mV of TREF.
+The model's comparator samples use seeds of their own, so its offset sigma is a second estimate beside the 2.50 mV of the `comparator` bench's 30 samples at tt. On the schematic comparator the two gave 2.74 and 2.46 mV, and on the drawn one they give 3.37 and 2.50 mV. The 30 samples of each leave about 13% of uncertainty in either figure, and the gap between them on the drawn comparator was not looked into further. The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, because ngspice has no periodic noise analysis for the clocked comparator. It is small against the comparator offset, so it moves the code only for parts whose trial sits within about 1 mV of TREF.
 
 `make yield` trims 100,000 modelled parts at each corner with the same search, drawing each block's mismatch and the noise at every decision. Every part lands within 1.5% of 1.2 V at 27 C and within 3% from -40 to 85 C at all three corners. The worst parts reach 1.22% at 27 C and 1.57% over temperature, at ss_cold. The trim yield record names the run that made it.
 
@@ -166,33 +178,33 @@ The output noise is an estimate from a `.noise` run of the closed loop at 1 mA, 
 | Block | File | Notes |
 |---|---|---|
 | Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. VRET is the divider's tap at 0.75 VREF. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
-| Error amplifier | `cells/ea.spice` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 10% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold and the pass current below about 3 mA, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. The current limiter compares a copy of the sense current with VREF across 1.8 Mohm, buffered and mirrored up, and pulls the gate up above the threshold. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias, down to a 0.1 uA floor. Drawn and extracted. |
-| Pass device | `cells/pass.spice` | pfet_01v8 of 160 fingers of 10/0.2 um, one more finger as the 1 : 160 sense copy with a low-Vt cascode that holds its drain at the pass drain, 53 kohm divider legs from vsns, 8 pF across the top leg and a 53 kohm bleed below the cascode's replica that an nfet switches off in retention. Drawn and extracted. |
+| Error amplifier | `cells/ea.spice`, `layout/ea.py` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 10% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold and the pass current below about 3 mA, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. The current limiter compares a copy of the sense current with VREF across 1.8 Mohm, buffered and mirrored up, and pulls the gate up above the threshold. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias, down to a 0.1 uA floor. Drawn and extracted. |
+| Pass device | `cells/pass.spice`, `layout/pass.py` | pfet_01v8 of 160 fingers of 10/0.2 um, one more finger as the 1 : 160 sense copy with a low-Vt cascode that holds its drain at the pass drain, 53 kohm divider legs from vsns, 8 pF across the top leg and a 53 kohm bleed below the cascode's replica that an nfet switches off in retention. Drawn and extracted. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
-| Comparator | `cells/comparator.spice` | StrongARM with an SR latch and 20 pF of MIM on TREF. |
-| Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. 0.24 uA at tt. |
-| Fuse sense latches | `cells/efuse.spice` | Per bit, a link leg and a 1.5 kohm reference leg of res_generic_po, each with a 10 kohm load, on only while rd is high, and a CMOS latch fed from the two taps. MRG adds 1.7 kohm to the reference. A 50/0.15 um program nfet per link, gated by PG and pok. |
-| Fuse links | `cells/fuse_links.spice` | Six res_generic_po links of 0.5/1.35 um, about 146 ohm at tt. |
+| Comparator | `cells/comparator.spice`, `layout/comparator.py` | StrongARM with an SR latch and 20 pF of MIM on TREF. Drawn mirror-symmetric about its axis, the input and latch pairs in common centroid, the nets of each pair two tracks apart. A decision takes 11.9 ns at tt and 27.7 ns at ss_cold on the extraction. Drawn and extracted. |
+| Power-on detector | `cells/por.spice` | A 290 um nfet stack against one long pfet, both gated by VIN, trips near 1.26 V at tt with about 80 mV of hysteresis. A 750 kohm and 2 pF timer sets the 1.2 us read pulse and then holds itself as the static rdone latch. The detect inverter's pull-up is a low-Vt 0.5/1 um pfet, so a brown-out to 0.9 V clears rdone within 2.3 us at ss_cold. 0.24 uA at tt. Drawn and extracted. |
+| Fuse sense latches | `cells/efuse.spice` | Per bit, a link leg and a 1.5 kohm reference leg of res_generic_po, each with a 10 kohm load, on only while rd is high, and a CMOS latch fed from the two taps. MRG adds 1.7 kohm to the reference. A 50/0.15 um program nfet per link, gated by PG and pok. Six identical slices, each latch mirror-symmetric about its centre line. Drawn and extracted. |
+| Fuse links | `cells/fuse_links.spice`, `layout/fuse_links.py` | Six res_generic_po links of 0.5/1.35 um, about 146 ohm at tt, in a row at the block's edge. Each head holds 60 contacts, and no shape other than the link's own poly lies within 1 um of a neck. Drawn and extracted. |
 | Logic | `rtl/diotra_ctl.sv`, `rtl/trim_sar.sv`, `flow/` | 5-bit binary search on the falling edge of TCLK with one registered copy each of TRIM, PGM and RET, the code select, the program walk, the retention gate and a single two-stage reset synchroniser. Hardened on sky130hd with the stock OpenROAD flow. |
 
 The routed logic takes 1,808 um2 of design area at 29% utilisation on its 90 x 90 um die. At the slow and fast corners with a 5% derate its worst setup slack is 496.5 ns and its worst hold slack 0.11 ns, with no routing, DRC or antenna violation (`flow` bench).
 
 ## Area
 
-The reference core and the loop are drawn: the reference with its start-up (`ref`), the trim ladder with its tap tree and inverters (`ladder`), the amplifier with the current limiter (`ea`) and the pass device with its sense finger, divider and bleed (`pass`). Their areas are those that the LVS checks of `signoff run signoff/refcore.toml` and `signoff run signoff/loop.toml` report. The logic's area is the die of its routed layout. The other blocks are not drawn, and their areas are estimates from `doc/area.py`, which adds each device's footprint from its W, L and finger count, counts every MIM capacitor with its spacing, and doubles the other devices for wells, taps and routing.
+Every analog block is drawn, and its area is the one that the LVS check of its configuration reports. The logic's area is the die of its routed layout. The leaves are not yet placed in a macro, so the total is their sum, without the routes between them.
 
-| Block | Source | Area |
+| Block | Size | Area |
 |---|---|---|
-| `ref` (133.6 x 160.9 um) | LVS of the drawing | 21,487 um2 |
-| `ladder` (406.8 x 46.3 um) | LVS of the drawing | 18,844 um2 |
-| `ea` (110.7 x 158.8 um) | LVS of the drawing | 17,573 um2 |
-| `pass` (80.0 x 138.8 um) | LVS of the drawing | 11,104 um2 |
-| `diotra_ctl` (90 x 90 um die) | routed layout | 8,100 um2 |
-| `comparator` | estimate | 11,378 um2 |
-| `por` | estimate | 4,930 um2 |
-| `efuse` | estimate | 7,819 um2 |
-| `fuse_links` | estimate | 128 um2 |
-| Total | drawn 77,108 um2, estimated 24,255 um2 | 101,363 um2 (0.101 mm2) |
+| `ref` | 133.6 x 160.9 um | 21,487 um2 |
+| `ladder` | 406.8 x 46.3 um | 18,844 um2 |
+| `ea` | 110.7 x 158.8 um | 17,573 um2 |
+| `pass` | 80.0 x 138.8 um | 11,104 um2 |
+| `comparator` | 103.1 x 168.3 um | 17,357 um2 |
+| `por` | 73.1 x 157.4 um | 11,499 um2 |
+| `efuse` | 120.1 x 147.0 um | 17,658 um2 |
+| `fuse_links` | 32.6 x 9.8 um | 321 um2 |
+| `diotra_ctl` | 90 x 90 um die | 8,100 um2 |
+| Total | | 123,943 um2 (0.124 mm2) |
 
 The plot below stacks the reference and the ladder in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`, and those of the threshold resistor the height of `ea`.
 
@@ -203,3 +215,19 @@ In `ea` the transistors sit in seven guard rings of at most two rows, the input 
 ![Layout of the amplifier](ea.png)
 
 ![Layout of the pass device](pass.png)
+
+The comparator's two halves are mirror images about its vertical axis, with the input pair, the latch nfets and the latch pfets each in common centroid on a row of its own, and the eight 2.5 pF TREF units below them. The 20 pF bank takes more than half of the cell.
+
+![Layout of the comparator](comparator.png)
+
+In `por` the 15 stack devices form one column with the hysteresis switch beside it, the logic sits in two rings beside the stack, and the 150 um timer strips set the height, with the MIM units over the logic.
+
+![Layout of the power-on detector](por.png)
+
+In `efuse` the six bit slices stand side by side, each with its 92 um load strips and reference strips above its latch, and the shared buffers and the release delay at the left. The program switches sit at the bottom edge, next to the link ports.
+
+![Layout of the fuse sense latches](efuse.png)
+
+The six links of `fuse_links` stand in a row, each neck between two heads of 60 contacts, with the common VIN bus above.
+
+![Layout of the fuse links](fuse_links.png)

@@ -153,6 +153,29 @@ The KLayout deck runs with its front-end section off, as signoff sets it, and th
 
 With `ea` and `pass` extracted, the unity-gain frequency at 10 mA fell by about a fifth (1.30 to 1.03 MHz at tt) and the phase margin rose by 2 to 3 deg. The load-step undershoot rose by 6 mV (129.7 to 135.2 mV at ff_hot), the overshoot after the release by 14 mV, and the supply rejection at 10 kHz fell by about 2 dB (36.95 to 34.70 dB at ss_cold). The reference start-up in the whole circuit took 1.4 to 2.3 us longer, and the start-up with 10 mA 0.3 to 1.3 us longer. The extraction adds the wiring of the gate across the 160 fingers and the bottom-plate capacitance of the Miller and feed-forward units, which the schematic's single 200 fF estimate did not hold. These figures come from `signoff sim signoff/diotra.toml` on the drawn blocks against the clean-clone run on 09cfc5e. The current limit of the amplifier and pass device alone moved from 21.3, 18.5 and 22.1 mA on the schematics to 22.2, 18.9 and 23.3 mA on the extraction, at tt, ss_cold and ff_hot.
 
+### Drawn fuse path and comparator
+
+`layout/comparator.py`, `layout/por.py`, `layout/efuse.py` and `layout/fuse_links.py` draw the last four analog blocks over the same shapes. The comparator's left half is drawn through a view of the canvas that draws every box a second time, mirrored about the axis, so the two sides are exact images. The six bit slices of `efuse` are one slice drawn six times. The strips, resistor strings, rings, spines, MIM straps and labels of every block then moved into shared functions in `layout/devices.py`, and an XOR of every leaf's GDS before and after the move was empty. The figures below come from `signoff sim` on the drawn blocks in scratch trees, run by run.
+
+- **Comparator offset sigma raised by the drawing.** With the two nets of each crossing pair on neighbouring tracks, the first drawing gave an offset sigma of 3.19 mV over 30 samples at tt (run `dev_cmp`), against 2.46 mV on the schematic and 3 mV allowed. The extraction held 9.6 fF between midn and midp and 12.5 fF between outn and outp. The schematic with those two capacitors added gave 3.04 mV (run `cc`), so the coupling was the cause: it lowers the differential gain of the integration phase and so raises the latch's share of the offset. Two empty tracks now separate the nets of each pair, which leaves 5.3 and 8.0 fF, and the sigma is 2.50 mV (run `c2`). The offset without mismatch is -0.52, -0.46 and -0.59 mV at tt, ss_cold and ff_hot, against -0.45, -0.36 and -0.56 mV on the schematic. Sample by sample the offsets differ from the schematic's, because the extracted netlist numbers the devices in another order and a sample's draws land on other devices, so only the sigma compares. The decision takes 11.9, 27.7 and 8.5 ns, three times the schematic's, because of the wiring on the latch outputs, which a 2 us half period does not notice.
+- **Fault stub sized to a measurable offset.** A 300 um stub on outn moved the offset beyond the bench's search of plus or minus 30 mV, so the offset was not measured at all. The planted 30 um of met2 adds 2.4 fF to outn and gives 6.20, 4.89 and 7.04 mV at tt, ss_cold and ff_hot, while LVS still matches (run `st`).
+- **Brown-out missed by the drawn detector.** With `por` extracted, `fuse_read` counted one error at ss_cold: after the brown-out to 0.9 V, rdone fell below 0.2 V at 44.57 us, after the 44 us that the bench allows, against 42.74 us on the schematic. The slow step was pokb. With the stack's gates at 0.9 V the detect node falls towards 0.05 V only slowly, and the 2/0.25 um pfet that lifts pokb carried 3.4 nA at 37 us and 12 nA at 40 us. Widening it to 4 and 8 um gained only 0.6 and 2.1 us, and moving the 50 fF capacitor of pokb from VIN to VSS gained 0.2 us. A low-Vt pfet of 2/0.5 um cleared rdone at 35.9 us but drew 1.39 uA in `por` at ff_hot (run `dev_por2`). The pfet is now low-Vt 0.5/1 um: rdone falls at 37.27 us on the extraction, the trip points are 1.270, 1.413 and 1.128 V, and `por` draws 0.24, 0.20 and 0.53 uA at tt, ss_cold and ff_hot (run `dev_por3`, with 0.24, 0.20 and 0.47 uA before).
+- **Met4 over a MIM counts as wiring.** Magic counts met4 over the MIM area as wiring on the top plate (about 84 aF/um2), which put about 100 fF more on the timer capacitor and 11 fF on the detect node of `por` with full met4 plates. `por` uses `mim_strip_bank`, whose met4 is a 1 um strip. The MIM units of `ea`, `pass` and `comparator` keep full plates, which add about 4% on their top plates in the extraction.
+
+### Program current
+
+The tester blows a link with VIN held at 1.98 V, and the current through an intact link and its program switch must reach 10 mA at every corner. The link model covers the 0.5 x 1.35 um neck alone (146.6 ohm at tt, about 168 ohm at ss_cold and 129 ohm at ff_hot), and extraction gives no resistance. `layout/fuse_links.py` therefore solves each drawn head as a resistive sheet: the kit's 48.2 ohm a square of poly from a cross-section of the neck into the drawn cuts, each cut 152 ohm to the metal over it. The worst head is written to `build/layout/fuse_links_heads.spice`, and `efuse` puts two of them in series with the link.
+
+Each head holds 60 cuts, so the count alone gives 2.5 ohm a head, and with that the bench gives 11.85, 10.59 and 12.75 mA (run `a0`). The solved head is 45.0 ohm, because the current leaves a neck only 0.5 um wide and crowds into the few cuts nearest it. With no shape allowed within 1 um of the neck, the first cuts sit 1.1 um from it. The program current on the drawn blocks is then 7.91, 7.29 and 8.29 mA at tt, ss_cold and ff_hot, with the switch at 15.4, 13.5 and 20.2 ohm (run `dev_prog`). The row stays open. Three attempts were made with the same bench and the solved heads:
+
+| Attempt | Change | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| 1 | as drawn: cuts 1.1 um from the neck, 12 x 5 cuts a head, 50 um switch | 7.91 mA | 7.29 mA | 8.29 mA | `dev_prog` |
+| 2 | cuts 0.1 um from the neck, inside the keep-out (28.4 ohm a head) | 9.09 mA | 8.31 mA | 9.61 mA | `a2` |
+| 3 | attempt 2 with a 100 um switch of 20 fingers (7.5 ohm at tt) | 9.39 mA | 8.56 mA | 10.15 mA | `a3` |
+
+A wider head of 22 x 8 cuts takes 43.7 ohm against 44.7 ohm in the same solution, so more cuts do not help. Ideal cuts 0.1 um from the neck still leave 11.5 ohm of spreading in each head. Even with a switch of no resistance, the neck and two heads of attempt 2 allow 9.73 mA at tt and about 8.8 mA at ss_cold, so the 10 mA cannot be reached at 1.98 V with this neck. The heads use the typical poly sheet at every corner, so at ss_cold, with resistors high, the figure is optimistic. The drawing keeps the 1 um keep-out and the 50 um switch, because attempts 2 and 3 break the keep-out and a larger switch adds leakage and capacitance to every link's read for no pass. The 10 mA can be reached only with a shorter or wider neck, or a higher program supply.
+
 ## Temperature under mismatch
 
 `make tempco-mismatch` runs the `tempco` bench with 10 mismatch samples at each corner on the extracted reference core, with the amplifier, pass device and comparator as schematics. It takes about 70 CPU-minutes, so it stays out of CI. The worst outputs from -40 to 85 C, with the code found at 27 C and TREF moved by 0 and 9 mV each way:
@@ -187,7 +210,7 @@ The figures in this section come from `signoff sim` runs of the named bench on t
 - **No operating point at ss, -40 C.** nfet_01v8 of 0.42 um width and about 20 um length gives NaN in the ss model at -40 C. The stack devices are 0.5 um wide.
 - **Hysteresis of 250 to 400 mV.** A switched pull-up pfet in parallel with the detector's pfet, at full and at a quarter size, gave far more than planned, most of it from the delay of the stack on the ramp. The detector now shorts 1.5 of the 14.5 stack units while pok is low (about 80 mV), and the trip points are measured on a 1 ms rise and fall.
 - **Logic pull-ups too weak at low VIN.** pfet_01v8 of 0.5 um length needs about 0.86 V of gate drive for 100 nA at tt, so pokb lagged VIN by 0.3 V and rd pulsed to 0.71 V at 0.72 V of VIN on the slow ramp. The logic of `por` uses 0.15 um pull-ups.
-- **Leakage of the detect inverter.** With pok high the detect node sits about 0.2 V below VIN, and a 0.15 um pfet there leaked 0.5 uA at ff_hot. A pok-gated series pfet stopped the brown-out from working at ss_cold, because pokb could not rise at 0.9 V. One 2/0.25 um pfet leaks 0.2 nA at ff_hot and drives 35 nA at 0.9 V and ss_cold.
+- **Leakage of the detect inverter.** With pok high the detect node sits about 0.2 V below VIN, and a 0.15 um pfet there leaked 0.5 uA at ff_hot. A pok-gated series pfet stopped the brown-out from working at ss_cold, because pokb could not rise at 0.9 V. One 2/0.25 um pfet leaked 0.2 nA at ff_hot and drove 35 nA at 0.9 V and ss_cold. The drawn detector replaced it with a low-Vt 0.5/1 um pfet (see the drawn fuse path under Layout).
 - **rdone kept through a brown-out at ss_cold.** An early version did not clear rdone when VIN fell to 0.9 V at ss_cold. A weaker keeper (0.42/2 um), a wider reset nfet (2 um) and the short pull-ups above fixed it together, and the cause was not isolated.
 
 - **Read pulse too long at a crossing.** `make crossings` with `fuse_read` gave rd 2.10 us and pok to the end of rd 2.10 us at ff, 85 C and 1.98 V with resistors and capacitors high, against 2 us, and 0.84 us at ss, -40 C and 1.62 V with them low (run `crossings-fuse`). The timer is res_high_po against MIM, so it moves with both passives. Its capacitor is 1.8 pF instead of 2 pF, and rd then spans 0.75 to 1.81 us over the three sign-off corners and the four crossings (run `crossings-fuse2`).
@@ -260,3 +283,5 @@ The first clean-clone `.ci/run` with the retention mode took 47.4 minutes on 8 c
 The cause was the print step of the transient benches. ngspice caps its time step at the print step of `.tran` when no maximum step is given, so `trim` (10 ns over 60 us), `load_step` (2 ns over 60 us) and the start-up, exit and step benches (5 to 10 ns) took thousands of forced steps between the events. At tt, `trim` took 8026 time points and 23247 iterations with 10 ns and 3010 points and 14134 iterations with 100 ns, with the same code and the same output to 7 digits. The print steps were raised to 100 ns for `trim` and the retention entry of `retention_loop`, 20 ns for `load_step`, 50 ns for the start-up, exit and step benches and 500 ns for the 1 ms ramp of `ref_start`, and the `fuse_read` steps to 20 to 100 ns (1 us on its 1 ms ramp), where `.options trtol=1` still holds the steps short across each latch decision. Every code stayed the same at the three corners. The figures moved by at most 0.7 mV (the load-step undershoot, 117.1 to 117.8 mV at tt, and the retention undershoot, 167.0 to 165.5 mV at ff_hot) and 0.03 us (the reference start-up). The clean-clone run on 3be21fc took 16.2 minutes, with 570 s for the spec phase and 375 s for the faults, and `fuse_sense_ref` was still caught with 1 to 3 errors in every sample.
 
 The current limit added `short_circuit` (six whole-circuit runs) and raised the clean-clone run on 09cfc5e to 19.4 minutes. Drawing the loop made every whole-circuit bench simulate the extracted amplifier and pass device, and the run on 77ad982 took 30.8 minutes (spec phase 1176 s, faults 645 s), 0.8 minutes over the aim. `short_circuit` then carried three copies of the analog core for its DC values beside the one under test, and its runs took 230 to 295 s each. The output at 12 mA and 1.62 V moved into its own operating-point bench, `droop`, and the short-circuit run was cut from 60 to 52 us, which still leaves 5.8 us after the slowest recovery. The figures stayed the same to the last printed digit (20.593 mA, 0.43154 mA and 6.1985 us at ss_cold in retention). The run on 6797d24 took 27.1 minutes (spec phase 993 s, faults 608 s).
+
+Drawing the fuse path and the comparator made every whole-circuit bench simulate four more extracted blocks and added `signoff/fuse.toml` and `signoff/comparator.toml`, which run alongside the others on one core each. The clean-clone run on cdf65cf took 33.9 minutes (spec phase 1114 s, faults 870 s), 3.9 minutes over the aim. The spec phase grew by 121 s. The faults grew by 262 s: `fuse_sense_ref` now redraws every leaf, and the `ea_pair_size` fault runs `tests/check_spread.sh`, whose `model` bench at tt runs once on the clean copy and once on the planted one, each on one core, and whose 30 comparator samples now simulate the extracted comparator. Its planted run alone took the last 6.8 minutes, with the other cores idle. Without mismatch, the whole-circuit figures moved by at most 0.12% against the run on 6797d24 (the reference start-up at ss_cold, 4.242 to 4.247 us), and the fuse read figures by the change of the detect inverter. Under mismatch the samples are not the same ones: the extraction numbers the comparator's devices in another order, so each sample's draws land on other devices. Ten of the 30 trim samples found a code one step away from the earlier run's, and the trimmed outputs span 1.1922 to 1.2067 V against 1.1933 to 1.2066 V.
