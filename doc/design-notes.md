@@ -162,6 +162,8 @@ With `ea` and `pass` extracted, the unity-gain frequency at 10 mA fell by about 
 - **Brown-out missed by the drawn detector.** With `por` extracted, `fuse_read` counted one error at ss_cold: after the brown-out to 0.9 V, rdone fell below 0.2 V at 44.57 us, after the 44 us that the bench allows, against 42.74 us on the schematic. The slow step was pokb. With the stack's gates at 0.9 V the detect node falls towards 0.05 V only slowly, and the 2/0.25 um pfet that lifts pokb carried 3.4 nA at 37 us and 12 nA at 40 us. Widening it to 4 and 8 um gained only 0.6 and 2.1 us, and moving the 50 fF capacitor of pokb from VIN to VSS gained 0.2 us. A low-Vt pfet of 2/0.5 um cleared rdone at 35.9 us but drew 1.39 uA in `por` at ff_hot (run `dev_por2`). The pfet is now low-Vt 0.5/1 um: rdone falls at 37.27 us on the extraction, the trip points are 1.270, 1.413 and 1.128 V, and `por` draws 0.24, 0.20 and 0.53 uA at tt, ss_cold and ff_hot (run `dev_por3`, with 0.24, 0.20 and 0.47 uA before).
 - **Met4 over a MIM counts as wiring.** Magic counts met4 over the MIM area as wiring on the top plate (about 84 aF/um2), which put about 100 fF more on the timer capacitor and 11 fF on the detect node of `por` with full met4 plates. `por` uses `mim_strip_bank`, whose met4 is a 1 um strip. The MIM units of `ea`, `pass` and `comparator` keep full plates, which add about 4% on their top plates in the extraction.
 
+- **Strip heads left out of the read.** Extraction gives no resistance, so the contacted heads of every poly strip are missing from the read as well. The same sheet solution gives about 103 ohm for each two-contact head of the sense strips in `efuse` and 45 ohm for each link head. The 10 kohm loads carry equal heads, so they cancel, but the 1.5 kohm reference gains about 206 ohm against 90 ohm on an intact link, which moves the normal threshold from about 1.5 to about 1.6 kohm. The margin resistor's two heads add as much again, so the margin threshold moves from about 3.2 to about 3.5 kohm. The normal read then keeps a factor of 3.1 to the 5 kohm blown link and 3.5 to the 450 ohm link, and the margin read a factor of 1.4 to the 5 kohm link and 1.8 to the 2 kohm one. This shift was estimated, not simulated.
+
 ### Program current
 
 The tester blows a link with VIN held at 1.98 V, and the current through an intact link and its program switch must reach 10 mA at every corner. The link model covers the 0.5 x 1.35 um neck alone (146.6 ohm at tt, about 168 ohm at ss_cold and 129 ohm at ff_hot), and extraction gives no resistance. `layout/fuse_links.py` therefore solves each drawn head as a resistive sheet: the kit's 48.2 ohm a square of poly from a cross-section of the neck into the drawn cuts, each cut 152 ohm to the metal over it. The worst head is written to `build/layout/fuse_links_heads.spice`, and `efuse` puts two of them in series with the link.
