@@ -151,7 +151,7 @@ class Mos:
         centres = [x + SD / 2] + [x + SD + (k + 1) * l + k * SD_INNER + SD_INNER / 2 for k in range(fingers - 1)]
         centres.append(x + self.length - SD / 2)
         for cx in centres:
-            self._column(canvas, snap(cx), y, w)
+            strip_column(canvas, snap(cx), y, w)
             self.columns.append(snap(cx))
 
         # Gate bar, runner and pad
@@ -177,23 +177,6 @@ class Mos:
         canvas.box(implant, x - 0.125, y - 0.125, x + self.length + 0.125, y + w + 0.125)
         if lvt:
             canvas.box("lvtn", x - 0.18 + SD, y - 0.18, x + self.length - SD + 0.18, y + w + 0.18)
-
-    def _column(self, canvas, cx, y, w):
-        """Contacts down one source or drain column, li over them, met1 over li."""
-        count = max(1, int((w - 0.08 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
-        span = count * CONTACT + (count - 1) * CONTACT_SPACE
-        bottom = down(y + (w - span) / 2)
-        for k in range(count):
-            y0 = bottom + k * (CONTACT + CONTACT_SPACE)
-            canvas.box("licon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
-        mcons = max(1, int((span + 0.16 + MCON_SPACE) / (CONTACT + MCON_SPACE) + 1e-6))
-        mspan = mcons * CONTACT + (mcons - 1) * MCON_SPACE
-        mbottom = down(y + (w - mspan) / 2)
-        for k in range(mcons):
-            y0 = mbottom + k * (CONTACT + MCON_SPACE)
-            canvas.box("mcon", cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + CONTACT)
-        canvas.box("li", cx - CONTACT / 2, min(bottom - 0.08, mbottom), cx + CONTACT / 2, max(bottom + span + 0.08, mbottom + mspan))
-        canvas.box("met1", cx - DROP / 2, min(mbottom - 0.06, y), cx + DROP / 2, max(mbottom + mspan + 0.06, y + w))
 
     @property
     def source(self):
@@ -394,7 +377,7 @@ DUMMY_BAR = (0.36, 0.72)
 
 
 def strip_column(canvas, cx, y, w):
-    """Contacts, li and met1 down one source or drain column, as Mos draws them."""
+    """Contacts down one source or drain column, li over them, met1 over li."""
     count = max(1, int((w - 0.08 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
     span = count * CONTACT + (count - 1) * CONTACT_SPACE
     bottom = down(y + (w - span) / 2)
