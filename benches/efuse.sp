@@ -145,7 +145,7 @@ rhtop pl0 ph0 {rhead} $ head on VIN
 rhbot ph0 fr0 {rhead} $ head on the program switch
 xprog vprog 0 0 vprog 0 0 0 0 0 0 vprog fr5 fr4 fr3 fr2 fr1 fr0 r5 r4 r3 r2 r1 r0 efuse
 
-.save v(vprog) v(fr0) v(pt) v(pl0) i(vprogi)
+.save v(vprog) v(fr0) i(vprogi)
 .save v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .save v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)

@@ -217,6 +217,13 @@ def heads_of(cell):
     return found
 
 
+def shape_key(head, neck, cuts):
+    """The head's shapes relative to its neck's lower left corner, equal for heads drawn alike"""
+    origin = neck.bbox().p1
+    return tuple(tuple(sorted(str(shape) for shape in region.moved(-origin.x, -origin.y).each()))
+                 for region in (head, neck, cuts))
+
+
 def write_heads(cell, folder):
     """Write the worst head resistance for the benches, solved from the drawn heads."""
     heads = heads_of(cell)
@@ -226,7 +233,14 @@ def write_heads(cell, folder):
     if fewest < MIN_CUTS:
         raise ValueError(f"a head holds {fewest} contacts, fewer than {MIN_CUTS}")
     dbu = cell.layout().dbu
-    worst = max(head_resistance(head, neck, cuts, dbu) for head, neck, cuts in heads)
+
+    # Solve each distinct head once, because the six links are drawn alike
+    solved = {}
+    for head, neck, cuts in heads:
+        key = shape_key(head, neck, cuts)
+        if key not in solved:
+            solved[key] = head_resistance(head, neck, cuts, dbu)
+    worst = max(solved.values())
     path = os.path.join(folder, HEADS_FILE)
     with open(path, "w") as out:
         out.write("* Fuse link head resistance\n")
