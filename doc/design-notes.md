@@ -157,9 +157,9 @@ With `ea` and `pass` extracted, the unity-gain frequency at 10 mA fell by about 
 
 `layout/comparator.py`, `layout/por.py`, `layout/efuse.py` and `layout/fuse_links.py` draw the last four analog blocks over the same shapes. The comparator's left half is drawn through a view of the canvas that draws every box a second time, mirrored about the axis, so the two sides are exact images. The six bit slices of `efuse` are one slice drawn six times. The strips, resistor strings, rings, spines, MIM straps and labels of every block then moved into shared functions in `layout/devices.py`, and an XOR of every leaf's GDS before and after the move was empty. The figures below come from `signoff sim` on the drawn blocks in scratch trees, run by run.
 
-- **Comparator offset sigma raised by the drawing.** With the two nets of each crossing pair on neighbouring tracks, the first drawing gave an offset sigma of 3.19 mV over 30 samples at tt (run `dev_cmp`), against 2.46 mV on the schematic and 3 mV allowed. The extraction held 9.6 fF between midn and midp and 12.5 fF between outn and outp. The schematic with those two capacitors added gave 3.04 mV (run `cc`), so the coupling was the cause: it lowers the differential gain of the integration phase and so raises the latch's share of the offset. Two empty tracks now separate the nets of each pair, which leaves 5.3 and 8.0 fF, and the sigma is 2.50 mV (run `c2`). The offset without mismatch is -0.52, -0.46 and -0.59 mV at tt, ss_cold and ff_hot, against -0.45, -0.36 and -0.56 mV on the schematic. Sample by sample the offsets differ from the schematic's, because the extracted netlist numbers the devices in another order and a sample's draws land on other devices, so only the sigma compares. The decision takes 11.9, 27.7 and 8.5 ns, three times the schematic's, because of the wiring on the latch outputs, which a 2 us half period does not notice.
-- **Fault stub sized to a measurable offset.** A 300 um stub on outn moved the offset beyond the bench's search of plus or minus 30 mV, so the offset was not measured at all. The planted 30 um of met2 adds 2.4 fF to outn and gives 6.20, 4.89 and 7.04 mV at tt, ss_cold and ff_hot, while LVS still matches (run `st`).
-- **Brown-out missed by the drawn detector.** With `por` extracted, `fuse_read` counted one error at ss_cold: after the brown-out to 0.9 V, rdone fell below 0.2 V at 44.57 us, after the 44 us that the bench allows, against 42.74 us on the schematic. The slow step was pokb. With the stack's gates at 0.9 V the detect node falls towards 0.05 V only slowly, and the 2/0.25 um pfet that lifts pokb carried 3.4 nA at 37 us and 12 nA at 40 us. Widening it to 4 and 8 um gained only 0.6 and 2.1 us, and moving the 50 fF capacitor of pokb from VIN to VSS gained 0.2 us. A low-Vt pfet of 2/0.5 um cleared rdone at 35.9 us but drew 1.39 uA in `por` at ff_hot (run `dev_por2`). The pfet is now low-Vt 0.5/1 um: rdone falls at 37.27 us on the extraction, the trip points are 1.270, 1.413 and 1.128 V, and `por` draws 0.24, 0.20 and 0.53 uA at tt, ss_cold and ff_hot (run `dev_por3`, with 0.24, 0.20 and 0.47 uA before).
+- **Comparator offset sigma raised by the drawing.** With the two nets of each crossing pair on neighbouring tracks, the first drawing gave an offset sigma of 3.19 mV over 30 samples at tt (run `dev_cmp`), against 2.46 mV on the schematic and 3 mV allowed. The extraction held 9.6 fF between midn and midp and 12.5 fF between outn and outp. The schematic with those two capacitors added gave 3.04 mV (run `cc`), so the coupling was the cause: it lowers the differential gain of the integration phase and so raises the latch's share of the offset. Two empty tracks now separate the nets of each pair, which leaves 5.3 and 8.0 fF, and the sigma is 2.50 mV (run `c2`). The offset without mismatch is -0.52, -0.46 and -0.59 mV at tt, ss_cold and ff_hot (run `dev_cmp3`), against -0.45, -0.36 and -0.56 mV from the same bench on the schematic. Sample by sample the offsets differ from the schematic's, because the extracted netlist numbers the devices in another order and a sample's draws land on other devices, so only the sigma compares. The decision takes 11.9, 27.7 and 8.5 ns (run `dev_cmp3`), three times the schematic's, because of the wiring on the latch outputs, which a 2 us half period does not notice.
+- **Fault stub sized to a measurable offset.** In a scratch run made while the stub was sized, a 300 um stub on outn moved the offset beyond the bench's search of plus or minus 30 mV, so the offset was not measured at all. The planted 30 um of met2 adds 2.4 fF to outn and gives 6.20, 4.89 and 7.04 mV at tt, ss_cold and ff_hot, while LVS still matches (run `st`).
+- **Brown-out missed by the drawn detector.** With `por` extracted, `fuse_read` counted one error at ss_cold: after the brown-out to 0.9 V, rdone fell below 0.2 V at 44.6 us, after the 44 us that the bench allows, against 42.8 us on the schematic. These times come from a brown-out deck of `por` alone at ss_cold, run on the extracted netlist of run `dev_por` and on the schematic, and so do the times below unless a run is named. The slow step was pokb. With the stack's gates at 0.9 V the detect node falls towards 0.05 V only slowly, and the 2/0.25 um pfet that lifts pokb carried 3.4 nA at 37 us and 12 nA at 40 us. Widening it to 4 and 8 um gained only 0.6 and 2.1 us, and moving the 50 fF capacitor of pokb from VIN to VSS gained 0.2 us. A low-Vt pfet of 2/0.5 um cleared rdone at 35.9 us but drew 1.39 uA in `por` at ff_hot (run `dev_por2`). The pfet is now low-Vt 0.5/1 um: rdone falls at 37.27 us in the brown-out deck on the extracted netlist of run `dev_por3`. In that run the trip points are 1.270, 1.413 and 1.128 V, and `por` draws 0.24, 0.20 and 0.53 uA at tt, ss_cold and ff_hot, against 0.47 uA at ff_hot with the first drawing in a scratch run of the `por` bench.
 - **Met4 over a MIM counts as wiring.** Magic counts met4 over the MIM area as wiring on the top plate (about 84 aF/um2), which put about 100 fF more on the timer capacitor and 11 fF on the detect node of `por` with full met4 plates. `por` uses `mim_strip_bank`, whose met4 is a 1 um strip. The MIM units of `ea`, `pass` and `comparator` keep full plates, which add about 4% on their top plates in the extraction.
 
 - **Strip heads left out of the read.** Extraction gives no resistance, so the contacted heads of every poly strip are missing from the read as well. The same sheet solution gives about 103 ohm for each two-contact head of the sense strips in `efuse` and 45 ohm for each link head. The 10 kohm loads carry equal heads, so they cancel, but the 1.5 kohm reference gains about 206 ohm against 90 ohm on an intact link, which moves the normal threshold from about 1.5 to about 1.6 kohm. The margin resistor's two heads add as much again, so the margin threshold moves from about 3.2 to about 3.5 kohm. The normal read then keeps a factor of 3.1 to the 5 kohm blown link and 3.5 to the 450 ohm link, and the margin read a factor of 1.4 to the 5 kohm link and 1.8 to the 2 kohm one. This shift was estimated, not simulated.
