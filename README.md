@@ -31,7 +31,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 33.9 minutes on 8 cores. The commits after it changed only documents and `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 33.9 minutes on 8 cores. The commits after it changed documents and `signoff/pending`, drew the transistor columns through the one copy of that code in `layout/devices.py`, solved each distinct fuse head once instead of twelve times, and dropped two unused saves from the `efuse` bench. After those changes every leaf's GDS was equal to the run's under XOR, the head file was the same, and the `efuse` bench at tt printed the same program current, but `.ci/run` was not run again. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
