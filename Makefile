@@ -19,7 +19,7 @@ corner_ff_hot := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error unknown corner '$(CORNER)'; known corners: tt, ss (ss_cold), ff (ff_hot)))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator fuse_read fuse_startup retention retention_iq retention_loop retention_exit retention_step short_circuit droop logic ladder_tree ref_temp comparator_sar por efuse iq_parts current_limit
+BENCHES := trim tempco load_step loop psrr iq startup ref_start comparator fuse_read fuse_startup retention retention_iq retention_loop retention_exit retention_step short_circuit droop load_range logic ladder_tree ref_temp comparator_sar por efuse iq_parts current_limit limit_knee
 # These probe device currents, which only the schematic names
 SCHEMATIC_BENCHES := ref_cell_start
 
@@ -68,9 +68,9 @@ trim: logic layout
 	signoff sim $(CONFIG) trim --corner $(SIGNOFF_CORNER) $(AT) --samples 0
 
 # shortest benches at the crossings of the specification ranges
-CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_cold_high
+CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_cold_high,ff_cold_passive_typical,ff_cold_passive_high
 crossings: logic layout
-	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq fuse_read fuse_startup --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim benches/crossings.toml trim load_step loop psrr startup ref_start iq fuse_read fuse_startup load_range --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # temperature rows under mismatch on the extracted core, outside CI
 tempco-mismatch: logic layout

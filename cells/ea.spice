@@ -110,12 +110,12 @@ xrl9 rl8 rl9 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrl10 rl9 rl10 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrl11 rl10 rl11 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrl12 rl11 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
-xmtd thp thp vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode of the threshold mirror, short enough to leave the follower its drain headroom at ss_cold
+xmtd thp thp vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the threshold mirror, low Vt for the follower's headroom at ss_cold, 4 um2 for matching while the 84 um2 of mirror gate still settles during start-up
 
 * current limiter
-xmlt lx thp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ threshold, 200 times the diode
-xmlc lx isns vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ sense copy, a seventh of the sense diode's width
-xmld lx lx vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the sense copy above the threshold
-xmlp out lx vin vin sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ times 40 into the gate, so the amplifier's sink at its clamp moves the limit little
+xmlt lx thp vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ twenty units, 6.6 uA, so no ratio rests on a difference of width or length
+xmlc lx isns vss vss sky130_fd_pr__nfet_01v8 w=2 l=5.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense copy, about a fifteenth of the sense diode, so it meets the threshold near 15 mA of pass current
+xmld lx lx vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes the sense copy above the threshold
+xmlp out lx vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 50 times the diode into the gate, small so lx stays well above the limiting loop's crossover
 
 .ends ea

@@ -217,3 +217,8 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - minor
      - The sense finger sits on its own diffusion between two dummy gates tied to VIN, drawn by ``FlankedFinger`` in ``layout/devices.py``.
      - ``lvs`` in ``signoff/loop.toml``, and the fault ``pass_sense_fingers``, which joins the drain-side dummy gate to the live gate and fails ``current_limit``.
+   * - R5.8
+     - Weak-inversion limiter mirrors of unequal widths tripped below 10 mA cold: 0.783 V at ff, -40 C, resistors high.
+     - serious
+     - Equal low-Vt units, 20 : 1, and a long sense copy.
+     - Project rows ``load_range_low`` and ``load_range_high``, 10 samples at tt and ff_hot.

@@ -92,13 +92,13 @@ MOS = {
     "xmom1": ("pfet_01v8", 1, 2, 1, "om", "om", "vin", "vin"),
     "xmom2": ("pfet_01v8", 1, 2, 1, "lg", "om", "vin", "vin"),
     "xmlf": ("nfet_01v8_lvt", 2, 1, 1, "thp", "lg", "rf", "vss"),
-    "xmtd": ("pfet_01v8", 0.5, 0.5, 1, "thp", "thp", "vin", "vin"),
+    "xmtd": ("pfet_01v8_lvt", 1, 4, 1, "thp", "thp", "vin", "vin"),
 
     # current limiter
-    "xmlt": ("pfet_01v8", 100, 0.5, 10, "lx", "thp", "vin", "vin"),
-    "xmlc": ("nfet_01v8", 0.84, 1, 1, "lx", "isns", "vss", "vss"),
-    "xmld": ("pfet_01v8", 1, 0.5, 1, "lx", "lx", "vin", "vin"),
-    "xmlp": ("pfet_01v8", 40, 0.5, 4, "out", "lx", "vin", "vin"),
+    "xmlt": ("pfet_01v8_lvt", 20, 4, 20, "lx", "thp", "vin", "vin"),
+    "xmlc": ("nfet_01v8", 2, 5.2, 1, "lx", "isns", "vss", "vss"),
+    "xmld": ("pfet_01v8", 0.42, 1, 1, "lx", "lx", "vin", "vin"),
+    "xmlp": ("pfet_01v8", 10, 0.5, 1, "out", "lx", "vin", "vin"),
 }
 
 # Resistors (res_high_po, bulk vss): width, length, first node, second node
@@ -112,6 +112,7 @@ DUMMY = {
     "dpcas": ("pfet_01v8", 5, 0.5),
     "dpair": ("pfet_01v8_lvt", 5, 1),
     "ddetect": ("pfet_01v8_lvt", 1, 1),
+    "dlimit": ("pfet_01v8_lvt", 1, 4),
 }
 DUMMY_STRIP = (0.35, 150)
 
@@ -154,13 +155,22 @@ BLOCKS = [
         [[("xmpt", 4), ("xmpnc", 4), ("xmtail", 4)], [("xmpa", 2), ("xmpa2", 4), ("xmpa", 2)],
          [("dmirror", 1)], [("xmt1", 2), ("xmt2", 4), ("xmt1", 2)], [("dmirror", 1)], [("xmppb2", 1)]],
         [[("dpcas", 1)], [("xmc1", 2)], [("xmc2", 2)], [("xmc2", 2)], [("xmc1", 2)], [("dpcas", 1)],
-         [("xmppb1", 4)], [("xmlt", 10)], [("xmlp", 4)]],
+         [("xmppb1", 4)], [("xmlp", 1)]],
     ]),
     ("pbias", "n", "vin", [
         [[("xmpb", 4), ("xmpf2", 4), ("xmbh", 4), ("xmsut", 2)], [("xmpfn", 3)], [("xmpf", 1)],
-         [("xmom1", 1)], [("xmom2", 1)], [("xmld", 1)], [("xmtd", 1)]],
+         [("xmom1", 1)], [("xmom2", 1)], [("xmld", 1)]],
         [[("xmpfs", 1)], [("xmpf2s", 1)], [("xmsus", 1)], [("xmbhs", 1)], [("xmri1", 1)], [("xmpus", 1)],
          [("xmpu", 1)], [("xmpft", 1)]],
+    ]),
+]
+
+# Blocks drawn over the resistor string's top channel, whose tracks cross the stack.
+# The threshold diode ends a strip of its own mirror's units, near the middle of the block.
+TOP_BLOCKS = [
+    ("limit", "n", "vin", [
+        [[("dlimit", 1)], [("xmlt", 4), ("xmtd", 1)], [("xmlt", 6)], [("dlimit", 1)]],
+        [[("dlimit", 1)], [("xmlt", 10)], [("dlimit", 1)]],
     ]),
 ]
 
@@ -188,7 +198,7 @@ def strip_columns(strip, rail):
 
 def check_tables():
     drawn = {}
-    for _, _, rail, rows in BLOCKS:
+    for _, _, rail, rows in BLOCKS + TOP_BLOCKS:
         for row in rows:
             for strip in row:
                 for name, count in strip:
@@ -205,7 +215,7 @@ def check_tables():
 def diffusion_nets():
     """Nets met by one column alone, which the diffusion joins and no metal needs to reach"""
     count = {}
-    for _, _, rail, rows in BLOCKS:
+    for _, _, rail, rows in BLOCKS + TOP_BLOCKS:
         for row in rows:
             for strip in row:
                 _, _, _, gate, columns = strip_columns(strip, rail)
@@ -273,15 +283,23 @@ def draw(layout):
     straps = draw_mims(canvas, MIM_X, 0.0)
     strap_nets = {net for net, _, _, _ in straps}
 
-    # Find the nets that need a spine in the corridor left of the blocks
+    # Place the resistors right of the blocks, under the Miller bank
     res_nets = {net for _, _, _, a, b in resistor_segments() for net in (a, b)}
     mos_nets = {net for entry in MOS.values() for net in entry[4:]}
     outer = mos_nets | set(PORTS) | strap_nets
+    res_channels = draw_resistors(canvas, snap(blocks_right + RES_MARGIN), 0.0, outer)
+    channels += res_channels
+
+    # Stack the remaining blocks above the resistors' top channel
+    y = max(y, res_channels[-1].top + BLOCK_GAP)
+    for _, kind, rail, rows in TOP_BLOCKS:
+        block_channels, top = draw_block(canvas, 0.0, y, kind, rail, rows, skip)
+        channels += block_channels
+        y = top + BLOCK_GAP
+
+    # Find the nets that need a spine in the corridor left of the blocks
     needed = order(shared_nets(channels) | (res_nets & outer) | strap_nets)
     corridor = -CORRIDOR_GAP - len(needed) * SPINE_PITCH
-
-    # Place the resistors right of the blocks, under the Miller bank
-    channels += draw_resistors(canvas, snap(blocks_right + RES_MARGIN), 0.0, outer)
 
     # Join every net that reaches more than one channel, or a MIM strap, with a met3 spine
     spines = corridor_spines(canvas, channels, needed, corridor, SPINE_PITCH)

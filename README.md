@@ -100,7 +100,7 @@ Run the tests and the sign-off, as CI does:
 
     make test
 
-`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `iq_parts`, and `current_limit`, whose row `signoff/loop.toml` holds). `make crossings` runs the shortest benches at four crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes every analog block from its drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic. It also runs the read cases of the block bench `efuse`, which its row leaves out.
+`make sim CORNER=ss TEMP=-40` runs every bench at one corner (tt, ss for ss_cold, ff for ff_hot), including the block benches that no row names (`ladder_tree`, `ref_temp`, `ref_cell_start`, `comparator_sar`, `por`, `iq_parts`, `limit_knee`, and `current_limit`, whose row `signoff/loop.toml` holds). `make crossings` runs the shortest benches at six crossings of the supply, temperature and passive ranges beyond the sign-off corners, and `doc/design-notes.md` records its results. `make sim` takes every analog block from its drawing, except for `ref_cell_start`, which probes device currents and so runs on the schematic. It also runs the read cases of the block bench `efuse`, which its row leaves out.
 
 Draw the analog leaves and check them:
 

@@ -106,18 +106,40 @@ These are separate `signoff sim signoff/diotra.toml BENCH --samples 0 -j 2 --out
 
 ## Current limit
 
-The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own diffusion, and a low-Vt pfet cascode holds its drain at the pass drain. The cascode's gate comes from a replica pfet diode from VOUT that carries the bleed current, so the bleed costs nothing more. The limiter in `ea` compares a copy of the sense current with a threshold of VREF across 1.8 Mohm, buffered by an amplifier of 175 nA and mirrored up, and a pfet 40 times the size of the diode that takes the excess pulls the pass gate up. In operating points of the analog core at tt the limiter draws 0.54 uA with reti low and 0.40 uA with reti high. The failures met while sizing it, each from `signoff sim` of `current_limit` (the amplifier and pass device alone) or of the whole circuit:
+The sense copy is one 10/0.2 um finger of the pass device (1 : 160) on its own diffusion, and a low-Vt pfet cascode holds its drain at the pass drain. The cascode's gate comes from a replica pfet diode from VOUT that carries the bleed current, so the bleed costs nothing more. The limiter in `ea` compares a copy of the sense current with a threshold of VREF across 1.8 Mohm, buffered by an amplifier of 175 nA and mirrored up twentyfold by equal low-Vt units, and a pfet about 50 times the size of the diode that takes the excess pulls the pass gate up. In operating points of the analog core at tt the limiter draws 0.54 uA with reti low and 0.40 uA with reti high. The failures met while sizing it, each from `signoff sim` of `current_limit` (the amplifier and pass device alone) or of the whole circuit:
 
 - **Replica at 1 V of threshold.** The first replica and cascode were pfet_01v8 of 0.5 um, whose threshold read 0.98 V at tt. The replica's gate sat at 0.17 V, and the bleed fell from 10 to 3 uA. Both are now pfet_01v8_lvt, and the bleed's nfet switch sits below its resistor.
 - **Follower out of headroom at ss_cold.** The buffer's nfet follower read 0.78 V of threshold with its source at VREF, and the threshold diode of 0.5/4 um needed 1.21 V, so the follower ran in triode and the flat current fell by a third (0.41 V on the resistor). The follower is now low-Vt and the diode short, and the resistor holds 0.597 V at every corner.
 - **Cascode gate grounded in retention.** A switch that grounded the cascode's gate in retention, where the bleed is off, ran the replica diode from VOUT to ground, and the retention quiescent current rose to 67.4 uA at tt. The switch is gone. With the bleed off the replica holds the gate near VOUT, and the sense keeps its headroom.
 - **Adaptive bias lost with the cascode.** Without the cascode the old sense device's drain sat near 0.5 V, and its short channel over-read the pass current about twofold. With its drain held at the pass drain, the adaptive bias fell from 10% to 6% of the pass current at light load, and the no-load output rose from 1.228 to 1.233 V and the retention output at no load from 0.923 to 0.939 V. The adaptive mirror is now 13 times the sense diode, which gives 10% again and 1.228 V.
-- **Start-up held by the limiter.** Until the threshold was up the limiter saw a threshold of zero, so it held the pass current near 3 mA during power-up, and at ss_cold the output stayed at 0.37 V from 12 to 17.5 us and settled at 19.2 us against 20 us. The buffer's tail was 50 nA into 0.2 pF, and the threshold diode drove 130 um2 of mirror gate. With 175 nA into 0.1 pF and a 0.5 um mirror, start-up takes 15.1 us at ss_cold.
+- **Start-up held by the limiter.** Until the threshold was up the limiter saw a threshold of zero, so it held the pass current near 3 mA during power-up, and at ss_cold the output stayed at 0.37 V from 12 to 17.5 us and settled at 19.2 us against 20 us. The buffer's tail was 50 nA into 0.2 pF, and the threshold diode drove 130 um2 of mirror gate. With 175 nA into 0.1 pF and a 0.5 um mirror, start-up took 15.1 us at ss_cold. The mirror that replaced it keeps its gate area near that size for the same reason (see below).
 - **Limit set by the amplifier's sink.** With a 20 : 1 output mirror, the amplifier's 34 uA sink at its clamp in the normal mode against 10 uA in retention set the limit 15% apart in the two modes. A 40 : 1 mirror and a sense copy twice as wide bring the gap to about 10%.
 
 - **A second state in retention.** With the sense drain held at the pass drain, the sense current vanishes when the pass device runs in deep triode. In retention the amplifier's fixed tail is off, so its tail then vanishes too, and nothing lifts the gate. The retention bench's DC sweep at 1 mA on the drawn loop landed on that state at 40 C, with VOUT at 1.797 V, the gate at 0.22 V and FB at 0.91 V, while its neighbours at 35 and 45 C regulated at 0.902 V (`signoff sim` on the drawn blocks, tt). A 0.1 uA floor of the tail from the reference's bias (`xmpft`), kept in retention, removes it. The same sweep then stays between 0.9012 and 0.9045 V, and the retention quiescent current rises from 18.05 to 18.41 uA at tt.
 
 Each part was seen to fail once in a scratch copy. With the limiter's output taken off the gate, `current_limit` gave 192, 103 and 286 mA at tt, ss_cold and ff_hot. Without the detector hold (`xmsh`), the start-up pull-down fought the limiter and gave 29.4, 42.1 and 25.3 mA, so ss_cold missed 30 mA. With the threshold mirror halved, which set the short-circuit current to 12.2 mA, `short_circuit` gave a droop at 12 mA of 60.4% at tt, because the output collapsed against the limit. After the output at 12 mA moved into the `droop` bench, the same halved mirror gave 59.1% there (`signoff sim signoff/diotra.toml droop --corner tt --schematic` in a scratch copy, on the schematics because the drawing was not patched).
+
+### Knee inside the rated range
+
+The first limiter acted below 10 mA on cold or mismatched parts. Its threshold diode `xmtd` was a lone 0.5/0.5 um pfet against the ten 10 um fingers of `xmlt`, and its sense copy `xmlc` a 0.84 um nfet against the 6 um sense diode. Both pairs ran near weak inversion, where the narrow devices' threshold shift moved the ratio exponentially: the 200 : 1 mirror gave about 24 : 1 at tt and -40 C. The knee (output 0.5% below its 1 mA value at 1.62 V) moved with temperature, and the rows that load 10 mA or more ran only at the three corners without mismatch.
+
+The project rows `load_range_low` and `load_range_high` now hold the output from 0.1 to 10 mA at -40 and 85 C and at 1.62 and 1.98 V, on 10 mismatch samples at tt and at ff_hot, each sample holding the code that the search rule finds for it at 27 C, 1.8 V and 1 mA (`benches/load_range.sp`). On the circuit before the repair, run `before_lr` (`signoff sim signoff/diotra.toml load_range --corner tt,ff_hot --samples 10` in a worktree of 68e4899 with the new bench and rows added) missed 6 of 20 samples, with 0.9518 V at ff_hot sample 2 and 1.1001 V at tt sample 2 against 1.164 V. At the crossings of ff at -40 C with typical and high resistors (run `lr_cross` of `benches/crossings.toml` in the same worktree) the lowest outputs were 1.0907 and 0.7828 V.
+
+The repair makes every ratio of the limiter a ratio of equal devices, or of one width at two lengths, in moderate inversion:
+
+- **Threshold mirror.** `xmtd` is one low-Vt 1/4 um unit and `xmlt` twenty of the same unit, so the threshold is 20 times VREF over 1.8 Mohm. In a deck of 40 copies at tt and -40 C the unit's current spreads by 3.9% (sigma) at 0.33 uA. The low Vt leaves the follower 0.15 V of drain headroom at ss_cold, where a pfet_01v8 diode would need 1.2 V of Vsg. The diode ends a strip of its own mirror's units, and the kit's stress parameters give an end finger about 2.5% more current than an inner one at 4 um, which the extraction cannot show.
+- **Sense copy.** `xmlc` is a 2/5.2 um nfet against the 6/1 um sense diode, set so the knee lies near 15 mA at tt.
+- **Output mirror.** `xmld` is 0.42/1 um and `xmlp` 10/0.5 um, about 50 to 1.
+
+Three attempts failed on the way:
+
+1. **Limiting loop unstable.** With `xmld` at 0.42/1.5 or 0.42/2 um, for a sharper knee, `current_limit` on the schematics swung by 20 to 31 mA at tt and ff_hot. An AC loop gain in a short, broken at the gate of `xmlc`, showed the cause: the node `lx` carries only the diode's excess current, and its pole came below the loop's 10 to 20 MHz crossover. With `xmlp` at 10 um instead of 40 um and `xmld` at 0.42/1 um the loop gain on the schematics has 59 to 71 deg of phase margin and 16 to 21 dB of gain margin at the three corners, against 55 to 60 deg and 20 to 22 dB for the first limiter.
+2. **Start-up held by the limiter again.** Units of 2/8 um (2% sigma) put 336 um2 of gate on `thp`, which the 0.33 uA threshold current could not pull down before the output needed its current. The limiter then saw a threshold near zero and held the output at 0.25 V, and start-up took 17.80 us at ss_cold on the extraction against 16.37 us before. The 1/4 um units (84 um2) give 16.47 us.
+3. **Resistor channel across the new block.** Stacked above the other blocks of `ea`, the threshold mirror reached the height of the threshold resistor's top channel, whose met2 tracks cross the stack to the corridor. LVS found `lx` joined to VSS, and both DRC decks flagged met2 spacing. The mirror's block is now drawn above that channel.
+
+On the extracted amplifier and pass device alone, the `limit_knee` bench gives a knee of 14.9 to 15.3 mA at tt, 13.6 to 14.1 mA at ss_cold and 16.8 to 17.3 mA at ff_hot from -40 to 85 C, and a short-circuit current of 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA at 1.62 and 1.98 V (run `limit-knee-drawn`). The first limiter gave knees of 11.8 to 18.6, 13.5 to 21.4 and 10.6 to 17.0 mA and currents of 18.4 to 26.1, 19.9 to 28.5 and 17.8 to 25.4 mA in the same bench (run `limit-knee-before`, in the worktree above). With the repair the load rows hold at every crossing of `make crossings`, with 1.1973 V at ff, -40 C and resistors high (run `lr_cross` on the repaired circuit).
+
+The short in retention at ss_cold still depends on the sense cascode, whose gate the replica leaves near VOUT once the bleed is off. After a short, the sense finger keeps only tens of millivolts across it until that gate falls, so the sense current stays close to the threshold for several microseconds. The new threshold at ss_cold is higher than the first limiter's, whose follower had run out of headroom and held 0.546 V on the resistor, so it waits longer for that current. On the extraction the short-circuit current in retention at ss_cold ends at 23.57 mA with a swing of 0.88 mA over the last 2 us, against 20.59 and 0.43 mA before (runs `whole2` and `sc_before`), so both rows hold with less margin. On the schematics the same case still carries 103 mA 4 us into the short and ends at 32.4 mA, still falling, against 19.5 mA with the first limiter. No row runs the schematics, and the cascode's bias in retention was left as it is.
 
 ## Model
 
@@ -192,7 +214,7 @@ The limits are 1.164 and 1.236 V. The tt samples come from `make tempco-mismatch
 
 ## Crossings
 
-`make crossings` runs the shortest benches at four corners beyond the three of the sign-off: ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, and each process with its passives at the other extreme (ss, -40 C, 1.62 V with resistors and capacitors low, ff, 85 C, 1.98 V with them high). The figures below come from one `make crossings JOBS=2` on the extracted core, made after the load-step repair and the hardened logic. Every block works at each crossing, and the trimmed output lies between 1.1979 and 1.2011 V. Every row held, with three thin margins:
+`make crossings` runs the shortest benches at six corners beyond the three of the sign-off: ff at 85 C and 1.62 V, ss at -40 C and 1.98 V, each process with its passives at the other extreme (ss, -40 C, 1.62 V with resistors and capacitors low, ff, 85 C, 1.98 V with them high), and ff at -40 C with typical and with high passives, which `load_range` needs. The figures below come from one `make crossings JOBS=2` on the extracted core, made after the load-step repair and the hardened logic, when the first four corners were the only ones. The `load_range` runs at all six are in the current limit's notes above. Every block works at each crossing, and the trimmed output lies between 1.1979 and 1.2011 V. Every row held, with three thin margins:
 
 | Crossing | Figure | Limit |
 |---|---|---|
