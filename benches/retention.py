@@ -51,7 +51,9 @@ def search_deck(head):
         text, count = re.subn(pattern, replacement, text)
         if count == 0 or (count > 1 and "find" not in pattern):
             raise BenchError(f"the trim deck no longer matches '{pattern}'")
-    ret = (f"vret ret_src 0 pwl(0 0 {RET_RISE * 1e6:g}u 0 {RET_RISE * 1e6 + 0.01:g}u {{vdd}})\n"
+    # RET rises in 100 ns. With a 10 ns edge at ss_cold ngspice rejected a time step just
+    # after the logic had taken the edge, and Icarus' shim reported a time reversal.
+    ret = (f"vret ret_src 0 pwl(0 0 {RET_RISE * 1e6:g}u 0 {RET_RISE * 1e6 + 0.1:g}u {{vdd}})\n"
            "rret ret_src ret 1k\n")
     retention = ("meas tran vout_retention avg v(vout) from=" f"{(RUN_END - 4e-6) * 1e6:g}u to={RUN_END * 1e6:g}u\n"
                  f"meas tran reti_end find v(xdut.xbody.reti) at={(RUN_END - 0.1e-6) * 1e6:g}u\n"
