@@ -31,28 +31,28 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 33.9 minutes on 8 cores. The commits after it changed documents and `signoff/pending`, drew the transistor columns through the one copy of that code in `layout/devices.py`, solved each distinct fuse head once instead of twelve times, and dropped two unused saves from the `efuse` bench. After those changes every leaf's GDS was equal to the run's under XOR, the head file was the same, and the `efuse` bench at tt printed the same program current, but `.ci/run` was not run again. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 35.7 minutes on 8 cores. The commits after it changed documents and `signoff/pending` only. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Output at 1 mA after the on-chip search | 1.182 to 1.218 V | 1.2013 V | 1.2007 V | 1.1990 V | every block extracted | met |
-| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1922 to 1.2067 V over all 30 samples | | | every block extracted | met |
+| Same, 10 mismatch samples at each corner (comparator offset included) | 1.182 to 1.218 V | 1.1946 to 1.2075 V over all 30 samples | | | every block extracted | met |
 | Lowest output, -40 to 85 C, code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V | every block extracted | met |
 | Highest output, same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V | every block extracted | met |
 | Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 122.7 mV | 100.9 mV | 135.1 mV | every block extracted | met |
-| Overshoot during the rising step, and after the release | | 0, 130.5 mV | 0, 117.7 mV | 0, 135.6 mV | every block extracted | |
+| Overshoot during the rising step, and after the release | | 0, 130.3 mV | 0, 117.6 mV | 0, 135.4 mV | every block extracted | |
 | Phase margin at 0.1 and 10 mA | at least 45 deg | 92.4, 97.4 deg | 95.6, 97.9 deg | 88.8, 96.8 deg | every block extracted | met |
 | Unity-gain frequency at 0.1 and 10 mA | | 0.36, 1.04 MHz | 0.33, 0.89 MHz | 0.41, 1.20 MHz | every block extracted | |
 | Supply rejection at 10 kHz and 10 mA | at least 34 dB | 36.2 dB | 34.8 dB | 37.7 dB | every block extracted | met |
-| Reference rejection at 10 kHz | | 53.7 dB | 53.2 dB | 54.6 dB | every block extracted | |
+| Reference rejection at 10 kHz | | 53.7 dB | 53.7 dB | 54.6 dB | every block extracted | |
 | Quiescent current, no load, clock stopped, unprogrammed part after its power-up read | at most 60 uA | 50.7 uA | | | every block extracted | met |
-| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 12.96 us | 16.37 us | 10.63 us | every block extracted | met |
-| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 12.91 us | 16.29 us | 10.57 us | every block extracted | met |
+| Start-up with 10 mA, output within 2%, unprogrammed part | at most 20 us | 12.90 us | 16.47 us | 10.55 us | every block extracted | met |
+| Start-up with 10 mA of a part fused with code 25, CODE showing 25 at the end | at most 20 us | 12.85 us | 16.40 us | 10.48 us | every block extracted | met |
 | Fuse read errors, two patterns, 10 us and 100 us ramps, brown-out, PG high through the ramp, margin read | 0 | 0, and 0 in 10 mismatch samples | 0 | 0 | every block extracted | met |
 | Rising and falling trip point of pok, 1 ms ramps | rising 1.0 to 1.5 V, hysteresis at least 50 mV | 1.270, 1.190 V | 1.413, 1.325 V | 1.128, 1.050 V | extracted `por` | met |
 | Width of rd, pok to the end of rd, 10 us ramp | 0.5 to 2 us, at most 2 us | 1.11, 1.11 us | 1.17, 1.18 us | 1.03, 1.03 us | extracted `por` | met |
 | Largest link current during the read, supply current of `por` and the latches after it | at most 0.5 mA, at most 1.1 uA at tt | 0.166 mA, 0.24 uA | 0.161 mA, 0.20 uA | 0.170 mA, 1.01 uA | extracted `por`, `efuse`, `fuse_links` | met |
-| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.8 us | 4.2 us | 3.7 us | every block extracted | met |
+| Reference within 1% after a 10 us ramp ends | at most 10 us | 2.8 us | 3.1 us | 3.7 us | every block extracted | met |
 | Reference within 1% after a 1 ms ramp ends | at most 10 us | 0 us | 0 us | 0 us | every block extracted | met (settled before the ramp ends) |
 | Drawn reference alone within 1% after a 10 us ramp ends | at most 10 us | 0.28 us | 2.06 us | 0.18 us | extracted `ref` | met |
 | DRC (KLayout and Magic) and LVS of `ref` and `ladder` | no error, match | | | | layout | met |
@@ -61,12 +61,14 @@ Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, 
 | Drawn comparator alone, offset without mismatch at a common mode of 1.2 V | -1.5 to 1.5 mV | -0.520 mV | -0.461 mV | -0.593 mV | extracted comparator | met |
 | DRC (KLayout and Magic) and LVS of `comparator` | no error, match | | | | layout | met |
 | Program current through an intact link, its two heads and its program switch, VIN at 1.98 V (project row) | at least 10 mA | 7.91 mA | 7.29 mA | 8.29 mA | every block extracted, heads solved from the drawing | missed, open in `signoff/pending` |
-| Drawn amplifier and pass device alone, current through 1 ohm 10 us after the short | 15 to 30 mA | 22.2 mA | 18.9 mA | 23.3 mA | extracted `ea` and `pass` | met |
+| Drawn amplifier and pass device alone, current through 1 ohm 10 us after the short | 15 to 30 mA | 21.0 mA | 19.9 mA | 23.9 mA | extracted `ea` and `pass` | met |
 | DRC (KLayout and Magic) and LVS of `ea` and `pass` | no error, match | | | | layout | met |
-| Current through 1 ohm at the end of a 10 us short, normal mode then retention (project rows) | 15 to 30 mA | 22.65, 20.50 mA | 18.19, 20.59 mA | 24.42, 21.70 mA | every block extracted | met |
-| Swing of that current over the last 2 us of the short, normal mode then retention | at most 1 mA | 0.0001, 0.019 mA | 0.0001, 0.432 mA | 0.0000, 0.0004 mA | every block extracted | met |
-| Return within 2% of the DC value after the short, normal mode then retention | at most 20 us | 2.17, 3.90 us | 2.59, 6.20 us | 1.82, 2.78 us | every block extracted | met |
+| Current through 1 ohm at the end of a 10 us short, normal mode then retention (project rows) | 15 to 30 mA | 21.37, 18.80 mA | 19.55, 23.57 mA | 25.32, 21.68 mA | every block extracted | met |
+| Swing of that current over the last 2 us of the short, normal mode then retention | at most 1 mA | 0.0003, 0.015 mA | 0.0001, 0.879 mA | 0.0006, 0.0004 mA | every block extracted | met |
+| Return within 2% of the DC value after the short, normal mode then retention | at most 20 us | 2.17, 3.94 us | 2.58, 6.07 us | 1.82, 2.78 us | every block extracted | met |
 | Output at 12 mA below its value at 1 mA, 1.62 V | at most 0.5% | 0.047% | 0.048% | 0.048% | every block extracted | met |
+| Lowest output from 0.1 to 10 mA at -40 and 85 C and 1.62 and 1.98 V, 10 mismatch samples each holding the code the search rule finds for it at 27 C (project row) | at least 1.164 V | 1.1984 V | | 1.1976 V | every block extracted | met |
+| Highest output, same (project row) | at most 1.236 V | 1.2099 V | | 1.2103 V | every block extracted | met |
 | Retention output, -40 to 85 C, 0.01 and 1 mA, code found at 27 C | 0.873 to 0.927 V | 0.9012 to 0.9059 V | 0.9034 to 0.9081 V | 0.9008 to 0.9069 V | every block extracted | met |
 | Quiescent current in retention, no load | at most 20 uA | 18.41 uA | | | every block extracted | met |
 | Phase margin in retention at 0.01 and 1 mA | at least 45 deg | 84.9, 104.5 deg | 87.0, 104.6 deg | 82.1, 103.8 deg | every block extracted | met |
@@ -74,10 +76,10 @@ Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, 
 | Exit at 1 mA, output within 2% of its normal DC value after RET falls | at most 20 us | 1.42 us | 1.71 us | 1.14 us | every block extracted | met |
 | Highest output above its normal DC value after RET falls | at most 36 mV | 0.003 mV | 0 mV | 0.001 mV | every block extracted | met |
 | Lowest output on entry, at 1 mA and at 10 uA (project rows) | at least 0.85 V | 0.9012, 0.9037 V | 0.9073, 0.8993 V | 0.8992, 0.9009 V | every block extracted | met |
-| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.2 mV | 183.4 mV | every block extracted | missed, open in `signoff/pending` |
+| Undershoot in retention, 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.0 mV | 183.2 mV | every block extracted | missed, open in `signoff/pending` |
 | Model against the transistors, largest gap from -40 to 85 C | at most 0.5% | 0.0007% | 0.0007% | 0.0009% | model, and every block extracted | met |
 | Modelled search finds the transistors' code | | 1 (code 18) | 1 (code 19) | 1 (code 17) | model, and every block extracted | |
-| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.60% | | | model | met |
+| Untrimmed spread under mismatch, 3 sigma (stretch) | at most 5% | 3.71% | | | model | met |
 | Drift of the trimmed output, box method (stretch) | at most 100 ppm/C | 29.5 ppm/C | | | every block extracted | met |
 | Comparator offset, sigma of 30 samples (stretch) | at most 3 mV | 2.50 mV | | | extracted comparator | met |
 | Trim logic testbench failures and unknown outputs | 0 | 0 and 0 | | | RTL | met |
@@ -86,7 +88,9 @@ Every figure below comes from one `.ci/run` on a clean clone of commit cdf65cf, 
 
 The untrimmed output at code 10000 is 1.218 V at tt, 1.230 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure. The program current misses its 10 mA at every corner too. Each head of a drawn link holds 60 contacts, but solved as a sheet from the drawn poly and cuts it takes 45 ohm, because the current leaves the 0.5 um neck and crowds into the contacts nearest it. Three attempts are recorded in `doc/design-notes.md`, the best of which reached 9.39 mA at tt by breaking the keep-out around the neck, and the row stays open in `signoff/pending`.
 
-Nine planted faults are caught: two each in `signoff/refcore.toml` and `signoff/loop.toml`, one in `signoff/comparator.toml` and four in `signoff/diotra.toml`. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `comparator_stub` (a 30 um met2 stub left on one latch output, in the drawing alone) passes LVS and moves the drawn comparator's offset to 6.20, 4.89 and 7.04 mV. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size, in the schematic and the drawing alike) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.006 to 1.009 V against 0.927 V. `pass_sense_fingers` (the sense copy as two fingers, in the schematic and the drawing alike) halves the drawn loop's current limit to 9.4 to 11.8 mA, and `ea_pair_well` (one finger of the input pair drawn in the VIN well) fails LVS. `ea_pair_size` (the amplifier's input pair at the minimum size, in the schematic and the drawing alike) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
+The two load rows hold every mismatch sample's output over the whole rated load at the four ends of the supply and temperature ranges, each sample with the code that the search finds for it. The current limiter starts to act at 13.6 to 17.3 mA on the extracted amplifier and pass device alone from -40 to 85 C at the three corners (`limit_knee`), above the rated 10 mA.
+
+Nine planted faults are caught: two each in `signoff/refcore.toml` and `signoff/loop.toml`, one in `signoff/comparator.toml` and four in `signoff/diotra.toml`. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `comparator_stub` (a 30 um met2 stub left on one latch output, in the drawing alone) passes LVS and moves the drawn comparator's offset to 6.20, 4.89 and 7.04 mV. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size, in the schematic and the drawing alike) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.006 to 1.009 V against 0.927 V. `pass_sense_fingers` (the sense copy as two fingers, in the schematic and the drawing alike) halves the drawn loop's current limit to 9.9 to 12.2 mA, and `ea_pair_well` (one finger of the input pair drawn in the VIN well) fails LVS. `ea_pair_size` (the amplifier's input pair at the minimum size, in the schematic and the drawing alike) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 
 ## Using it
 
@@ -111,7 +115,7 @@ Draw the analog leaves and check them:
 
 Enter retention by raising RET, a VIN-level input from the always-on domain, and leave it by lowering RET. The logic passes RET to the amplifier and the pass device only once the fuses have been read and while no search or program walk runs, through gates alone, so TCLK may stay stopped. A TRIM or PGM edge that arrives while RET is high is ignored. In retention the amplifier compares FB with VRET, 0.75 VREF from the reference's own divider, so VOUT falls to 0.75 times its trimmed level, and the bleed and most of the amplifier's bias are switched off. The datasheet gives the sequence and the currents of each block in both modes, which `make sim` prints from the block bench `iq_parts`.
 
-A short of VOUT needs no action from you. The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm and lifts the pass gate above it, so a short draws 15 to 30 mA in both modes, and the output returns to regulation when the short is removed. The limiter leaves the rated range alone: at 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA.
+A short of VOUT needs no action from you. The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm, mirrored up by twenty equal units, and lifts the pass gate above it, so a short draws 15 to 30 mA in both modes, and the output returns to regulation when the short is removed. The limiter leaves the rated range alone: at 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA.
 
 Harden the logic with the stock OpenROAD flow on sky130hd:
 
@@ -125,7 +129,7 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 
 `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/loop.toml` checks the drawn amplifier and pass device in the same way, with the current limit of the two extracted blocks alone and their two planted faults. `signoff run signoff/fuse.toml` checks the drawn detector, sense latches and links, with the fuse read cases on the three extracted blocks alone, and `signoff run signoff/comparator.toml` the drawn comparator, with its offset without mismatch and the planted stub. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on all eight extracted blocks, together with the fuse read path, the program current, the retention mode, the current limit, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and its four planted faults. CI runs `make test` in a fresh clone, which runs the Python tests and the five sign-off runs side by side, and fails on SIGNOFF FAIL.
 
-The run behind the results table took 33.9 minutes on 8 cores (`.ci/run` on a clean clone, installation included), over the 30 minutes that CI aims at, and `signoff/pending` lists that. The whole-circuit spec phase took 1114 s and its planted faults 870 s, of which the `ea_pair_size` fault's two runs of the `model` bench, one after the other on one core, took the last 14.5 minutes. It ended with SIGNOFF PASS for `refcore`, `loop`, `fuse` and `comparator` and SIGNOFF OPEN for `diotra`, whose two open rows are the retention undershoot and the program current. Every planted fault was caught.
+The run behind the results table took 35.7 minutes on 8 cores and 198.8 CPU-minutes (193.9 user and 4.9 sys as `time` printed them, `.ci/run` on a clean clone with an empty HOME, installation included). That is over the 30 minutes that CI aims at and over the 180 CPU-minutes that a 2-core machine could finish within CI's 120 minutes, and `signoff/pending` lists it. The whole-circuit spec phase took 1288 s and its planted faults 826 s, most of which is the `ea_pair_size` fault's two runs of the `model` bench, one after the other on one core. The `load_range` rows add 20 mismatch samples of about 40 CPU-seconds each. It ended with SIGNOFF PASS for `refcore`, `loop`, `fuse` and `comparator` and SIGNOFF OPEN for `diotra`, whose two open rows are the retention undershoot and the program current. Every planted fault was caught.
 
 ## Files
 

@@ -2,7 +2,7 @@
 
 DIOTRA regulates a 1.62 to 1.98 V input to a trimmed 1.2 V rail for loads of 0.1 to 10 mA from -40 to 85 C. It needs no output capacitor beyond the 200 pF of decoupling that the supplied core brings. A subthreshold MOS reference, a folded-cascode amplifier and a pfet_01v8 pass device form the regulator, and a 5-bit ladder in the feedback divider sets the output. On the tester, an on-chip comparator and binary search find the trim code, and a program walk blows it into six fuses. At every power-up a power-on detector reads the fuses, and the fused code reaches the ladder through gates alone, so the part starts trimmed with TCLK stopped. A retention mode holds the rail at 0.9 V with the same code for a core that keeps its state through sleep.
 
-Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit cdf65cf, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml`. In that run every analog block is Magic's extraction of its drawing (capacitance only), and the routes between blocks keep estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the drawn blocks of commit 6797d24, before the detector, latches and comparator were drawn.
+Unless a figure names another source, it comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml`. In that run every analog block is Magic's extraction of its drawing (capacitance only), and the routes between blocks keep estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The reference level and current and the tree resistance in the Blocks table come from the `ref_temp` bench at tt and the `ladder_tree` bench at ss_cold, run with `signoff sim` on the extracted core when the core was drawn, and the crossing figures from one `make crossings` on the extracted core before the retention mode was added. The block currents come from `signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the drawn blocks of commit 6797d24, before the detector, latches and comparator were drawn.
 
 ## Pins
 
@@ -36,24 +36,24 @@ Unless a figure names another source, it comes from one `.ci/run` on a clean clo
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Output after the on-chip search | 1 mA, 27 C search at tt, corner temperature elsewhere | 1.182 to 1.218 V | 1.2013 V | 1.2007 V | 1.1990 V |
-| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1922 to 1.2067 V over all 30 samples | | |
+| Same, 10 mismatch samples a corner, comparator offset included | 1 mA | 1.182 to 1.218 V | 1.1946 to 1.2075 V over all 30 samples | | |
 | Lowest output, -40 to 85 C | code found at 27 C, TREF moved by 0 and 9 mV each way | at least 1.164 V | 1.1929 V | 1.1873 V | 1.1926 V |
 | Highest output, -40 to 85 C | same | at most 1.236 V | 1.2140 V | 1.2177 V | 1.2153 V |
 | Drift of the trimmed output (stretch) | box method, nominal TREF | at most 100 ppm/C | 29.5 ppm/C | 34.5 ppm/C | 42.1 ppm/C |
 | Undershoot | 0.1 to 10 mA in 1 us | at most 150 mV | 122.7 mV | 100.9 mV | 135.1 mV |
 | Overshoot during the rising step | same | | 0 mV | 0 mV | 0 mV |
-| Overshoot after the release | 10 to 0.1 mA in 1 us | | 130.5 mV | 117.7 mV | 135.6 mV |
+| Overshoot after the release | 10 to 0.1 mA in 1 us | | 130.3 mV | 117.6 mV | 135.4 mV |
 | Phase margin | 0.1 and 10 mA | at least 45 deg | 92.4, 97.4 deg | 95.6, 97.9 deg | 88.8, 96.8 deg |
 | Unity-gain frequency | 0.1 and 10 mA | | 0.36, 1.04 MHz | 0.33, 0.89 MHz | 0.41, 1.20 MHz |
 | Supply rejection | 10 kHz, 10 mA | at least 34 dB | 36.2 dB | 34.8 dB | 37.7 dB |
 | Quiescent current | no load, TCLK stopped | at most 60 uA at tt | 50.7 uA | | |
-| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 13.0 us | 16.4 us | 10.6 us |
-| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.8 us, 0 us | 4.2 us, 0 us | 3.7 us, 0 us |
+| Start-up, output within 2% | 10 mA, VIN ramp of 10 us | at most 20 us | 12.9 us | 16.5 us | 10.5 us |
+| Reference within 1% after the ramp ends | 10 us ramp, 1 ms ramp | at most 10 us | 2.8 us, 0 us | 3.1 us, 0 us | 3.7 us, 0 us |
 | Comparator offset (stretch) | sigma of 30 samples | at most 3 mV | 2.50 mV | | |
 | Comparator offset without mismatch | common mode 1.2 V | -1.5 to 1.5 mV | -0.52 mV | -0.46 mV | -0.59 mV |
 | Untrimmed output | reset code 10000, corner temperature | | 1.2181 V | 1.2304 V | 1.2153 V |
 
-Releasing the 10 mA load is the largest excursion of the output in the normal mode, 135.6 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
+Releasing the 10 mA load is the largest excursion of the output in the normal mode, 135.4 mV at ff_hot. No row bounds it. In the last `make crossings`, made before the retention mode was added, every row held at the four crossings of the supply, temperature and passive ranges, except the quiescent current, which reaches 62.5 uA at ss, -40 C and 1.62 V with the resistors low. Its limit applies at tt only.
 
 ![Output over temperature at each corner](tempco.png)
 
@@ -84,7 +84,7 @@ In retention the amplifier compares FB with VRET instead of VREF. VRET is the ta
 | Exit, output within 2% of its normal DC value | 1 mA, from RET falling | at most 20 us | 1.42 us | 1.71 us | 1.14 us |
 | Highest output above the normal DC value after exit | 1 mA | at most 36 mV | 0.003 mV | 0 mV | 0.001 mV |
 | Lowest output on entry | 1 mA, and 10 uA | at least 0.85 V | 0.9012, 0.9037 V | 0.9073, 0.8993 V | 0.8992, 0.9009 V |
-| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.2 mV | 183.4 mV |
+| Undershoot in retention | 0.01 to 1 mA in 1 us | at most 100 mV | 175.4 mV | 145.0 mV | 183.2 mV |
 
 The undershoot in retention misses its limit at every corner. The pass gate must swing about 260 mV within a few hundred nanoseconds, and the 20 uA budget leaves no quiescent current for a charge source that could do it. A core that steps its load by more than a few hundred microamperes in retention must allow for the dip in this table.
 
@@ -95,24 +95,26 @@ The quiescent current of each analog block in both modes, with no load and the r
 | Block | Normal, tt | Retention, tt | Retention, ss_cold | Retention, ff_hot |
 |---|---|---|---|---|
 | Reference `ref` | 4.37 uA | 4.37 uA | 3.19 uA | 5.85 uA |
-| Amplifier `ea`, limiter included | 24.48 uA | 6.26 uA | 4.81 uA | 8.38 uA |
+| Amplifier `ea`, limiter included | 24.47 uA | 6.26 uA | 4.81 uA | 8.38 uA |
 | Pass device, divider and bleed `pass` | 21.66 uA | 7.68 uA | 7.24 uA | 8.50 uA |
 | Ladder and comparator, TCLK stopped | below 0.01 uA | below 0.01 uA | below 0.01 uA | 0.28 uA |
-| Sum | 50.51 uA | 18.31 uA | 15.24 uA | 23.01 uA |
+| Sum | 50.50 uA | 18.31 uA | 15.24 uA | 23.01 uA |
 
 ## Current limit
 
-A short of VOUT draws between 15 and 30 mA in both modes, and the output returns to regulation when the short goes. The sense finger's current, copied in `ea`, is compared with a threshold made of VREF across 1.8 Mohm of res_high_po, which is flat where the reference's PTAT bias would move by a fifth over temperature. Above the threshold the excess, mirrored 40 times, pulls the pass gate up. The start-up detector is held off once the sense current shows about 3 mA, so it never fights the limit. The limiter draws 0.54 uA at tt in the normal mode and 0.40 uA in retention. At 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA, so the rated range is left alone.
+A short of VOUT draws between 15 and 30 mA in both modes, and the output returns to regulation when the short goes. The sense finger's current, copied in `ea`, is compared with a threshold made of VREF across 1.8 Mohm of res_high_po, which is flat where the reference's PTAT bias would move by a fifth over temperature. The threshold is mirrored up by twenty low-Vt units of the threshold diode's own size, so the knee holds over temperature and mismatch. Above the threshold the excess, mirrored about 50 times, pulls the pass gate up. The start-up detector is held off once the sense current shows about 3 mA, so it never fights the limit. The limiter draws 0.54 uA at tt in the normal mode and 0.40 uA in retention. At 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA, so the rated range is left alone.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Short-circuit current | 1 ohm to VSS, end of a 10 us short, normal mode and retention | 15 to 30 mA | 22.65, 20.50 mA | 18.19, 20.59 mA | 24.42, 21.70 mA |
-| Swing of the current | last 2 us of the short, normal mode and retention | at most 1 mA | 0.0001, 0.019 mA | 0.0001, 0.432 mA | 0.0000, 0.0004 mA |
-| Return within 2% after the short | 1 mA, normal mode and retention | at most 20 us | 2.17, 3.90 us | 2.59, 6.20 us | 1.82, 2.78 us |
+| Short-circuit current | 1 ohm to VSS, end of a 10 us short, normal mode and retention | 15 to 30 mA | 21.37, 18.80 mA | 19.55, 23.57 mA | 25.32, 21.68 mA |
+| Swing of the current | last 2 us of the short, normal mode and retention | at most 1 mA | 0.0003, 0.015 mA | 0.0001, 0.879 mA | 0.0006, 0.0004 mA |
+| Return within 2% after the short | 1 mA, normal mode and retention | at most 20 us | 2.17, 3.94 us | 2.58, 6.07 us | 1.82, 2.78 us |
 | Output at 12 mA below its value at 1 mA | 1.62 V, normal mode | at most 0.5% | 0.047% | 0.048% | 0.048% |
-| Short-circuit current of the amplifier and pass device alone | VREF, VRET and the 1 uA bias from sources, normal mode | 15 to 30 mA | 22.2 mA | 18.9 mA | 23.3 mA |
+| Output from 0.1 to 10 mA, 10 mismatch samples | -40 and 85 C, 1.62 and 1.98 V, each sample's code found at 27 C | 1.164 to 1.236 V | 1.1984 to 1.2099 V | | 1.1976 to 1.2103 V |
+| Short-circuit current of the amplifier and pass device alone | VREF, VRET and the 1 uA bias from sources, normal mode | 15 to 30 mA | 21.0 mA | 19.9 mA | 23.9 mA |
+| Knee of the amplifier and pass device alone | output 0.5% below its 1 mA value, 1.62 V, -40 to 85 C | | 14.9 to 15.3 mA | 13.6 to 14.1 mA | 16.8 to 17.3 mA |
 
-The first value of each cell is the normal mode and the second retention. The last row comes from the `current_limit` bench of `signoff/loop.toml`, on the extracted amplifier and pass device alone. The limit moves by up to 13% between the modes, because the amplifier's sink at its clamp is smaller in retention, and in retention at ss_cold the current takes about 3 us to fall to the limit.
+The first value of each cell is the normal mode and the second retention. The short-circuit current of the amplifier and pass device alone comes from the `current_limit` bench of `signoff/loop.toml`, and their knee from the `limit_knee` bench run on the same extracted blocks at each corner (`signoff sim signoff/diotra.toml limit_knee --corner tt,ss_cold,ff_hot`), where the short-circuit current at 1.62 and 1.98 V spans 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA over -40 to 85 C. The limit moves by 12 to 21% between the modes. In retention the sense cascode's gate is left near VOUT with the bleed off, so after a short the sense finger is starved until that gate falls. At ss_cold in retention the current stays above 100 mA for about 0.5 us, rises again to 29 mA 3 us into the short and is still falling by 0.88 mA over the last 2 us of a 10 us short.
 
 ## Trimming on the tester
 
@@ -161,9 +163,9 @@ The Python model in `model/` predicts the output from block simulations at the s
 |---|---|---|---|
 | Largest gap to the transistors, -40 to 85 C (limit 0.5%) | 0.0007% | 0.0007% | 0.0009% |
 | Code found by the modelled search, against the transistors' | 18, 18 | 19, 19 | 17, 17 |
-| Untrimmed spread, 3 sigma (stretch, 5%) | 3.60% | 3.62% | 3.59% |
+| Untrimmed spread, 3 sigma (stretch, 5%) | 3.71% | 3.73% | 3.70% |
 | Reference mismatch, sigma | 0.88% | 0.87% | 0.88% |
-| Amplifier offset, sigma | 4.37 mV | 4.40 mV | 4.36 mV |
+| Amplifier offset, sigma | 4.94 mV | 4.98 mV | 4.93 mV |
 | Comparator offset, mean and sigma (offset-only deck) | -0.55, 3.37 mV | -0.51, 3.59 mV | -0.63, 3.15 mV |
 | Output noise, 10 Hz to 10 MHz | 298 uV rms | 288 uV rms | 309 uV rms |
 
@@ -178,7 +180,7 @@ The model's comparator samples use seeds of their own, so its offset sigma is a 
 | Block | File | Notes |
 |---|---|---|
 | Reference | `cells/ref.spice`, `layout/ref.py` | Beta multiplier and subthreshold stack, scaled by a 3 : 12 divider to about 0.61 V, 4.4 uA at tt. VRET is the divider's tap at 0.75 VREF. Sinks a 1 uA PTAT bias for the amplifier. Drawn and extracted. |
-| Error amplifier | `cells/ea.spice`, `layout/ea.py` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 10% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold and the pass current below about 3 mA, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. The current limiter compares a copy of the sense current with VREF across 1.8 Mohm, buffered and mirrored up, and pulls the gate up above the threshold. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias, down to a 0.1 uA floor. Drawn and extracted. |
+| Error amplifier | `cells/ea.spice`, `layout/ea.py` | Folded cascode with a low-Vt PMOS pair of 20/1 um, 12 pF Miller capacitor, tail of 1 uA plus 10% of the pass current clamped at 29 uA. A start-up pull-down acts only while VOUT is below about one nfet threshold and the pass current below about 3 mA, and a capacitively coupled fast pull-down carries the first 100 ns of a load step. The current limiter compares a copy of the sense current with VREF across 1.8 Mohm, buffered and mirrored up twentyfold by equal units, and pulls the gate up above the threshold. reti switches the reference node of the pair and the detector from VREF to VRET and cuts the fixed bias, down to a 0.1 uA floor. Drawn and extracted. |
 | Pass device | `cells/pass.spice`, `layout/pass.py` | pfet_01v8 of 160 fingers of 10/0.2 um, one more finger as the 1 : 160 sense copy with a low-Vt cascode that holds its drain at the pass drain, 53 kohm divider legs from vsns, 8 pF across the top leg and a 53 kohm bleed below the cascode's replica that an nfet switches off in retention. Drawn and extracted. |
 | Ladder | `cells/ladder.spice`, `layout/ladder.py` | 64 res_high_po half steps of 210 ohm and a 6-level nfet tree, 10.0 kohm at ss_cold. Drawn and extracted. |
 | Comparator | `cells/comparator.spice`, `layout/comparator.py` | StrongARM with an SR latch and 20 pF of MIM on TREF. Drawn mirror-symmetric about its axis, the input and latch pairs in common centroid, the nets of each pair two tracks apart. A decision takes 11.9 ns at tt and 27.7 ns at ss_cold on the extraction. Drawn and extracted. |
@@ -197,20 +199,20 @@ Every analog block is drawn, and its area is the one that the LVS check of its c
 |---|---|---|
 | `ref` | 133.6 x 160.9 um | 21,487 um2 |
 | `ladder` | 406.8 x 46.3 um | 18,844 um2 |
-| `ea` | 110.7 x 158.8 um | 17,573 um2 |
+| `ea` | 110.7 x 166.5 um | 18,428 um2 |
 | `pass` | 80.0 x 138.8 um | 11,104 um2 |
 | `comparator` | 103.1 x 168.3 um | 17,357 um2 |
 | `por` | 73.1 x 157.4 um | 11,499 um2 |
 | `efuse` | 120.1 x 147.0 um | 17,658 um2 |
 | `fuse_links` | 32.6 x 9.8 um | 321 um2 |
 | `diotra_ctl` | 90 x 90 um die | 8,100 um2 |
-| Total | | 123,943 um2 (0.124 mm2) |
+| Total | | 124,798 um2 (0.125 mm2) |
 
-The plot below stacks the reference and the ladder in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`, and those of the threshold resistor the height of `ea`.
+The plot below stacks the reference and the ladder in the top cell `refcore` (406.8 x 212.2 um). That arrangement only serves the plot and is no floorplan. The 150 um strips of the scaling divider set the height of `ref`, and those of the threshold resistor, with the threshold mirror above them, the height of `ea`.
 
 ![Layout of the reference core: the ladder with its tap tree below, the reference above](refcore.png)
 
-In `ea` the transistors sit in seven guard rings of at most two rows, the input pair in common centroid in its own well on `tail`, with the Miller and fast pull-down MIM units above. In `pass` the 160 fingers fill five rows in one VIN well, with the sense finger on its own diffusion at the end of the middle row, the cascodes beside it and the feed-forward MIM units above the divider strips.
+In `ea` the transistors sit in eight guard rings of at most two rows, the input pair in common centroid in its own well on `tail`, with the Miller and fast pull-down MIM units above. The limiter's threshold mirror, twenty units and its diode of one size in one ring, sits above the threshold resistor's top channel. In `pass` the 160 fingers fill five rows in one VIN well, with the sense finger on its own diffusion at the end of the middle row, the cascodes beside it and the feed-forward MIM units above the divider strips.
 
 ![Layout of the amplifier](ea.png)
 

@@ -123,7 +123,7 @@ Each part was seen to fail once in a scratch copy. With the limiter's output tak
 
 The first limiter acted below 10 mA on cold or mismatched parts. Its threshold diode `xmtd` was a lone 0.5/0.5 um pfet against the ten 10 um fingers of `xmlt`, and its sense copy `xmlc` a 0.84 um nfet against the 6 um sense diode. Both pairs ran near weak inversion, where the narrow devices' threshold shift moved the ratio exponentially: the 200 : 1 mirror gave about 24 : 1 at tt and -40 C. The knee (output 0.5% below its 1 mA value at 1.62 V) moved with temperature, and the rows that load 10 mA or more ran only at the three corners without mismatch.
 
-The project rows `load_range_low` and `load_range_high` now hold the output from 0.1 to 10 mA at -40 and 85 C and at 1.62 and 1.98 V, on 10 mismatch samples at tt and at ff_hot, each sample holding the code that the search rule finds for it at 27 C, 1.8 V and 1 mA (`benches/load_range.sp`). On the circuit before the repair, run `before_lr` (`signoff sim signoff/diotra.toml load_range --corner tt,ff_hot --samples 10` in a worktree of 68e4899 with the new bench and rows added) missed 6 of 20 samples, with 0.9518 V at ff_hot sample 2 and 1.1001 V at tt sample 2 against 1.164 V. At the crossings of ff at -40 C with typical and high resistors (run `lr_cross` of `benches/crossings.toml` in the same worktree) the lowest outputs were 1.0907 and 0.7828 V.
+The project rows `load_range_low` and `load_range_high` now hold the output from 0.1 to 10 mA at -40 and 85 C and at 1.62 and 1.98 V, on 10 mismatch samples at tt and at ff_hot, each sample holding the code that the search rule finds for it at 27 C, 1.8 V and 1 mA (`benches/load_range.sp`). On the circuit before the repair, run `before_lr` (`signoff sim signoff/diotra.toml load_range --corner tt,ff_hot --samples 10` in a worktree of 68e4899 with the new bench and rows added) missed 6 of 20 samples, with 0.9518 V at ff_hot sample 2 and 1.1001 V at tt sample 2 against 1.164 V. At the crossings of ff at -40 C with typical and high resistors (run `lr_cross` of `benches/crossings.toml` in the same worktree) the lowest outputs were 1.0907 and 0.7828 V. After the repair, the clean-clone run on 5ec68cb gives 1.1984 to 1.2099 V at tt and 1.1976 to 1.2103 V at ff_hot over the 10 samples of each. The samples are not the same parts as before, because the redrawn amplifier's devices are numbered in another order.
 
 The repair makes every ratio of the limiter a ratio of equal devices, or of one width at two lengths, in moderate inversion:
 
@@ -138,6 +138,8 @@ Three attempts failed on the way:
 3. **Resistor channel across the new block.** Stacked above the other blocks of `ea`, the threshold mirror reached the height of the threshold resistor's top channel, whose met2 tracks cross the stack to the corridor. LVS found `lx` joined to VSS, and both DRC decks flagged met2 spacing. The mirror's block is now drawn above that channel.
 
 On the extracted amplifier and pass device alone, the `limit_knee` bench gives a knee of 14.9 to 15.3 mA at tt, 13.6 to 14.1 mA at ss_cold and 16.8 to 17.3 mA at ff_hot from -40 to 85 C, and a short-circuit current of 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA at 1.62 and 1.98 V (run `limit-knee-drawn`). The first limiter gave knees of 11.8 to 18.6, 13.5 to 21.4 and 10.6 to 17.0 mA and currents of 18.4 to 26.1, 19.9 to 28.5 and 17.8 to 25.4 mA in the same bench (run `limit-knee-before`, in the worktree above). With the repair the load rows hold at every crossing of `make crossings`, with 1.1973 V at ff, -40 C and resistors high (run `lr_cross` on the repaired circuit).
+
+Against the clean-clone run on cdf65cf, the clean-clone run on 5ec68cb moved these figures beyond the current limit's. Start-up with 10 mA takes 12.90, 16.47 and 10.55 us against 12.96, 16.37 and 10.63 us. The reference settles after the 10 us ramp at ss_cold in 3.1 us against 4.2 us, and the reference rejection at ss_cold is 53.7 dB against 53.2 dB. The retention undershoot is 145.0 and 183.2 mV at ss_cold and ff_hot against 145.2 and 183.4 mV, and the release after a 10 mA step 0.1 to 0.2 mV lower, as the 10 um output pfet puts less capacitance on the pass gate than the 40 um one. Under mismatch the samples are not the same ones, because the extraction numbers the amplifier's devices in another order: the 30 trimmed outputs span 1.1946 to 1.2075 V against 1.1922 to 1.2067 V, and the model's amplifier offset sigma is 4.94 mV against 4.37 mV at tt, which raises its untrimmed spread from 3.60 to 3.71%. Thirty samples leave about 13% of uncertainty in a sigma, and the change in the offset sigma was not looked into further.
 
 The short in retention at ss_cold still depends on the sense cascode, whose gate the replica leaves near VOUT once the bleed is off. After a short, the sense finger keeps only tens of millivolts across it until that gate falls, so the sense current stays close to the threshold for several microseconds. The new threshold at ss_cold is higher than the first limiter's, whose follower had run out of headroom and held 0.546 V on the resistor, so it waits longer for that current. On the extraction the short-circuit current in retention at ss_cold ends at 23.57 mA with a swing of 0.88 mA over the last 2 us, against 20.59 and 0.43 mA before (runs `whole2` and `sc_before`), so both rows hold with less margin. On the schematics the same case still carries 103 mA 4 us into the short and ends at 32.4 mA, still falling, against 19.5 mA with the first limiter. No row runs the schematics, and the cascode's bias in retention was left as it is.
 
@@ -279,6 +281,8 @@ The figures in this section come from scratch decks of the analog core on the sc
 - **Exit overshoot seen to fail.** With the gate of `xmsc`, which holds the start-up detector off while VOUT is above an nfet threshold, tied to VSS in a scratch copy, the detector fired as RET fell and `retention_exit` gave an overshoot of 232.8 mV against 36 mV at tt, and the row failed (run `var3/f2` on a7c79fb). This is the burst that R4.6 of the design review describes.
 - **Retention current seen to fail.** With the bleed switch's gate tied to VSS in a scratch copy, so that the bleed stays on in retention, `retention_iq` rose from 18.69 to 24.14 uA at tt and the row failed (run `var3/f1`).
 
+- **Time reversal in the co-simulation.** After the limiter was redrawn, the retention bench's search at ss_cold ended with "Error: time reversal (5.6008064e-05->5.600785417e-05) in Icarus Shim VPI!" in the clean-clone run on 96ea1c4, and the bench failed. RET rose through its 10 ns edge at 56 us, the logic took the edge, and ngspice then rejected a time step and went back 0.2 ns behind the logic's time. The shim waits for ngspice to catch up and reports the gap, and the bench counts every such line as a failure. RET now rises in 100 ns in that bench, as a VIN-level signal from the always-on domain may, and the search and the sweeps at ss_cold give code 19 and 0.9034 to 0.9081 V, the figures of the run before the redraw (`signoff sim` of the bench with the slower edge, and the clean-clone run on 5ec68cb).
+
 ### Undershoot in retention
 
 The 0.01 to 1 mA step in retention must dip by at most 100 mV. The pass current rises from 17.5 uA (the load and the divider) to about 1 mA, and the pass gate must move about 260 mV at tt (1.208 to 0.949 V in `probe_c`, a probed copy of `rs_c`), more than the plan's 176 mV, because the device leaves weak inversion near 1 mA. The Miller path moves the gate at most one for one with VOUT, so about 2.8 pC more must reach the gate within about 300 ns if VOUT is to stay within 100 mV. Any device that takes that charge from a dip of VOUT without quiescent current conducts its bias current times exp(dV / n Vt), which is about five times at a 60 mV dip, so the charge source needs about 1 uA of bias in both halves of a balanced pair, and the retention budget of 20 uA has 1.3 uA left. Every attempt is listed. The row stays open with the figure of the committed design.
@@ -309,3 +313,5 @@ The cause was the print step of the transient benches. ngspice caps its time ste
 The current limit added `short_circuit` (six whole-circuit runs) and raised the clean-clone run on 09cfc5e to 19.4 minutes. Drawing the loop made every whole-circuit bench simulate the extracted amplifier and pass device, and the run on 77ad982 took 30.8 minutes (spec phase 1176 s, faults 645 s), 0.8 minutes over the aim. `short_circuit` then carried three copies of the analog core for its DC values beside the one under test, and its runs took 230 to 295 s each. The output at 12 mA and 1.62 V moved into its own operating-point bench, `droop`, and the short-circuit run was cut from 60 to 52 us, which still leaves 5.8 us after the slowest recovery. The figures stayed the same to the last printed digit (20.593 mA, 0.43154 mA and 6.1985 us at ss_cold in retention). The run on 6797d24 took 27.1 minutes (spec phase 993 s, faults 608 s).
 
 Drawing the fuse path and the comparator made every whole-circuit bench simulate four more extracted blocks and added `signoff/fuse.toml` and `signoff/comparator.toml`, which run alongside the others on one core each. The clean-clone run on cdf65cf took 33.9 minutes (spec phase 1114 s, faults 870 s), 3.9 minutes over the aim. The spec phase grew by 121 s. The faults grew by 262 s: `fuse_sense_ref` now redraws every leaf, and the `ea_pair_size` fault runs `tests/check_spread.sh`, whose `model` bench at tt runs once on the clean copy and once on the planted one, each on one core, and whose 30 comparator samples now simulate the extracted comparator. Its planted run alone took the last 6.8 minutes, with the other cores idle. Without mismatch, the whole-circuit figures moved by at most 0.12% against the run on 6797d24 (the reference start-up at ss_cold, 4.242 to 4.247 us), and the fuse read figures by the change of the detect inverter. Under mismatch the samples are not the same ones: the extraction numbers the comparator's devices in another order, so each sample's draws land on other devices. Ten of the 30 trim samples found a code one step away from the earlier run's, and the trimmed outputs span 1.1922 to 1.2067 V against 1.1933 to 1.2066 V.
+
+The redrawn limiter added the `load_range` rows, 20 whole-circuit mismatch samples of about 40 CPU-seconds each, each a DC search of five operating points at 27 C and three-point load sweeps at the four ends of the supply and temperature ranges. A first version of the bench with 23 load points a sweep took about 96 CPU-seconds a sample, most of it in gmin stepping at -40 C. Three load points and KLU, which gave the same figures to the printed digits, brought it to about 40 s. The clean-clone run on 5ec68cb took 35.7 minutes on 8 cores, with 1288 s for the spec phase and 826 s for the faults, and 198.8 CPU-minutes (193.9 user and 4.9 sys). That is over the 180 CPU-minutes of the budget, and `ci_time` stays open in `signoff/pending`.
