@@ -241,6 +241,16 @@ def draw_block(canvas, x, y, kind, rail, rows, skip):
     return channels, channels[-1].top
 
 
+def stack_blocks(canvas, blocks, y, skip):
+    """Draw blocks upwards from y; return their channels and the height for the next one."""
+    channels = []
+    for _, kind, rail, rows in blocks:
+        block_channels, top = draw_block(canvas, 0.0, y, kind, rail, rows, skip)
+        channels += block_channels
+        y = top + BLOCK_GAP
+    return channels, y
+
+
 def resistor_segments():
     return table_segments(DIVIDER, RES, DUMMY_STRIP)
 
@@ -271,12 +281,7 @@ def draw(layout):
 
     # Draw the transistor blocks upwards from the origin
     skip = diffusion_nets()
-    channels = []
-    y = 0.0
-    for _, kind, rail, rows in BLOCKS:
-        block_channels, top = draw_block(canvas, 0.0, y, kind, rail, rows, skip)
-        channels += block_channels
-        y = top + BLOCK_GAP
+    channels, y = stack_blocks(canvas, BLOCKS, 0.0, skip)
     blocks_right = canvas.cell.dbbox().right
 
     # Stack the MIM banks over the blocks, where only met1 and met2 run
@@ -291,11 +296,7 @@ def draw(layout):
     channels += res_channels
 
     # Stack the remaining blocks above the resistors' top channel
-    y = max(y, res_channels[-1].top + BLOCK_GAP)
-    for _, kind, rail, rows in TOP_BLOCKS:
-        block_channels, top = draw_block(canvas, 0.0, y, kind, rail, rows, skip)
-        channels += block_channels
-        y = top + BLOCK_GAP
+    channels += stack_blocks(canvas, TOP_BLOCKS, max(y, res_channels[-1].top + BLOCK_GAP), skip)[0]
 
     # Find the nets that need a spine in the corridor left of the blocks
     needed = order(shared_nets(channels) | (res_nets & outer) | strap_nets)
