@@ -88,7 +88,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, 
 
 The untrimmed output at code 10000 is 1.218 V at tt, 1.230 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure. The program current misses its 10 mA at every corner too. Each head of a drawn link holds 60 contacts, but solved as a sheet from the drawn poly and cuts it takes 45 ohm, because the current leaves the 0.5 um neck and crowds into the contacts nearest it. Three attempts are recorded in `doc/design-notes.md`, the best of which reached 9.39 mA at tt by breaking the keep-out around the neck, and the row stays open in `signoff/pending`.
 
-The two load rows hold every mismatch sample's output over the whole rated load at the four ends of the supply and temperature ranges, each sample with the code that the search finds for it. The current limiter starts to act at 13.6 to 17.3 mA on the extracted amplifier and pass device alone from -40 to 85 C at the three corners (`limit_knee`), above the rated 10 mA.
+The two load rows hold every mismatch sample's output over the whole rated load at the four ends of the supply and temperature ranges, each sample with the code that the search finds for it. The current limiter starts to act at 13.6 to 17.3 mA on the extracted amplifier and pass device alone from -40 to 85 C at the three corners (`limit_knee`, run `limit-knee-drawn` on the circuit of 5ec68cb), above the rated 10 mA.
 
 Nine planted faults are caught: two each in `signoff/refcore.toml` and `signoff/loop.toml`, one in `signoff/comparator.toml` and four in `signoff/diotra.toml`. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `comparator_stub` (a 30 um met2 stub left on one latch output, in the drawing alone) passes LVS and moves the drawn comparator's offset to 6.20, 4.89 and 7.04 mV. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size, in the schematic and the drawing alike) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.006 to 1.009 V against 0.927 V. `pass_sense_fingers` (the sense copy as two fingers, in the schematic and the drawing alike) halves the drawn loop's current limit to 9.9 to 12.2 mA, and `ea_pair_well` (one finger of the input pair drawn in the VIN well) fails LVS. `ea_pair_size` (the amplifier's input pair at the minimum size, in the schematic and the drawing alike) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 

@@ -90,15 +90,15 @@ The undershoot in retention misses its limit at every corner. The pass gate must
 
 ![Entry and exit at 1 mA, and the load step in retention](retention.png)
 
-The quiescent current of each analog block in both modes, with no load and the reset code, comes from operating points of the analog core with reti set on its pin (`iq_parts`). The amplifier's figure includes the 1 uA of its bias diode, which flows into the reference's sink. `por` and the fuse latches add 0.24 uA at tt in both modes.
+The quiescent current of each analog block in both modes, with no load and the reset code, comes from operating points of the analog core with reti set on its pin (`signoff sim signoff/diotra.toml iq_parts --corner tt,ss_cold,ff_hot` on the circuit of 5ec68cb, run `iq-parts-5ec68cb`). The amplifier's figure includes the 1 uA of its bias diode, which flows into the reference's sink. `por` and the fuse latches add 0.24 uA at tt in both modes.
 
 | Block | Normal, tt | Retention, tt | Retention, ss_cold | Retention, ff_hot |
 |---|---|---|---|---|
 | Reference `ref` | 4.37 uA | 4.37 uA | 3.19 uA | 5.85 uA |
-| Amplifier `ea`, limiter included | 24.47 uA | 6.26 uA | 4.81 uA | 8.38 uA |
+| Amplifier `ea`, limiter included | 24.47 uA | 6.26 uA | 4.85 uA | 8.38 uA |
 | Pass device, divider and bleed `pass` | 21.66 uA | 7.68 uA | 7.24 uA | 8.50 uA |
 | Ladder and comparator, TCLK stopped | below 0.01 uA | below 0.01 uA | below 0.01 uA | 0.28 uA |
-| Sum | 50.50 uA | 18.31 uA | 15.24 uA | 23.01 uA |
+| Sum | 50.50 uA | 18.32 uA | 15.27 uA | 23.02 uA |
 
 ## Current limit
 
@@ -114,7 +114,7 @@ A short of VOUT draws between 15 and 30 mA in both modes, and the output returns
 | Short-circuit current of the amplifier and pass device alone | VREF, VRET and the 1 uA bias from sources, normal mode | 15 to 30 mA | 21.0 mA | 19.9 mA | 23.9 mA |
 | Knee of the amplifier and pass device alone | output 0.5% below its 1 mA value, 1.62 V, -40 to 85 C | | 14.9 to 15.3 mA | 13.6 to 14.1 mA | 16.8 to 17.3 mA |
 
-The first value of each cell is the normal mode and the second retention. The short-circuit current of the amplifier and pass device alone comes from the `current_limit` bench of `signoff/loop.toml`, and their knee from the `limit_knee` bench run on the same extracted blocks at each corner (`signoff sim signoff/diotra.toml limit_knee --corner tt,ss_cold,ff_hot`), where the short-circuit current at 1.62 and 1.98 V spans 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA over -40 to 85 C. The limit moves by 12 to 21% between the modes. In retention the sense cascode's gate is left near VOUT with the bleed off, so after a short the sense finger is starved until that gate falls. At ss_cold in retention the current stays above 100 mA for about 0.5 us, rises again to 29 mA 3 us into the short and is still falling by 0.88 mA over the last 2 us of a 10 us short.
+The first value of each cell is the normal mode and the second retention. The short-circuit current of the amplifier and pass device alone comes from the `current_limit` bench of `signoff/loop.toml`, and their knee from the `limit_knee` bench run on the same extracted blocks at each corner (`signoff sim signoff/diotra.toml limit_knee --corner tt,ss_cold,ff_hot`, run `limit-knee-drawn` on the circuit of 5ec68cb), where the short-circuit current at 1.62 and 1.98 V spans 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA over -40 to 85 C. The limit moves by 12 to 21% between the modes. In retention the sense cascode's gate is left near VOUT with the bleed off, so after a short the sense finger is starved until that gate falls. At ss_cold in retention the current stays above 100 mA for about 0.5 us, rises again to 29 mA 3 us into the short and is still falling by 0.88 mA over the last 2 us of a 10 us short (the waveform of `short_circuit` in run `whole2`, a `signoff sim` of the same circuit that printed the clean-clone run's figures).
 
 ## Trimming on the tester
 
