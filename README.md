@@ -31,7 +31,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 35.7 minutes on 8 cores. The commits after it changed documents and `signoff/pending` only. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 35.7 minutes on 8 cores. The commits after it changed documents and `signoff/pending`, and drew the amplifier's two stacks of blocks through one function. After that change `ea`'s GDS was equal to the one drawn before it under KLayout's layout diff, LVS still matched, the tests passed and every fault patch applied, but `.ci/run` was not run again. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
