@@ -103,7 +103,7 @@ The plan was read against the requirements by reviewers who took no part in it. 
      - ``xmsc`` holds the start-up detector's output low while VOUT is above an nfet threshold, so the pull-down acts only far below regulation. The fast pull-down's bias is raised to 0.76 uA at tt, and ``xmfx`` returns it through the folded cascode. ``overshoot_mv`` is 0 at every corner, with ``undershoot_mv`` 119.0, 95.2 and 133.9 mV (``signoff sim`` runs recorded in the design notes).
      - ``load_step`` bench at every corner, ``tests/test_measure.py`` for the two measurements, and the run without ``xmsc`` in the design notes (``overshoot_mv`` 109.0 mV at tt).
    * - R3.3
-     - A model that ran its own search could pick another code than the transistors, because one code step (0.63 to 0.79% of the output) is larger than the 0.5% allowed, and fail ``model_agreement`` while accurate.
+     - A model that ran its own search could pick another code than the transistors, because one code step (0.62 to 0.81% of the output over the three corners) is larger than the 0.5% allowed, and fail ``model_agreement`` while accurate.
      - serious
      - The ``model`` bench runs the transistor search at 27 C and the temperature sweep with the code found, and evaluates the model's curve at that same code. The modelled search is judged on its own by ``code_match``.
      - ``model`` bench at every corner. In a scratch copy that evaluated the curve at the reset code instead of the code found, ``tempco_error_pct`` rose above the 0.5% limit at tt (design notes).

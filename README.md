@@ -1,6 +1,6 @@
 # DIOTRA
 
-DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current. A current limit holds a short of the output between 15 and 30 mA in both modes.
+DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current. A current limit holds a short of the output to 18.8 to 25.3 mA at the end of a 10 us short at the three corners in both modes. In retention it acts only after some microseconds at ss_cold, later after a long stay in retention, and with slow transistors and low-sheet passives at -40 C and 1.62 V it fails there, as the datasheet says.
 
 ```
  VIN ──┬──────────────┬───────────────────────┐
@@ -86,9 +86,9 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, 
 | Routed logic, worst setup and hold slack at slow and fast corners, 5% derate | at least 0 | 496.5 ns, 0.11 ns | | | routed sky130hd layout | met |
 | Routed logic, routing, DRC and antenna violations | 0 | 0 | | | routed sky130hd layout | met |
 
-The untrimmed output at code 10000 is 1.218 V at tt, 1.230 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the plus and minus 11% of the ladder leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure. The program current misses its 10 mA at every corner too. Each head of a drawn link holds 60 contacts, but solved as a sheet from the drawn poly and cuts it takes 45 ohm, because the current leaves the 0.5 um neck and crowds into the contacts nearest it. Three attempts are recorded in `doc/design-notes.md`, the best of which reached 9.39 mA at tt by breaking the keep-out around the neck, and the row stays open in `signoff/pending`.
+The untrimmed output at code 10000 is 1.218 V at tt, 1.230 V at ss_cold (-40 C) and 1.215 V at ff_hot (85 C), so the ladder's reach, 12.3 to 13.0% above the untrimmed output at code 0 and 9.3 to 9.7% below it at code 31 (the model of the same run), leaves most of its range in hand. The retention output follows the normal one by the ratio 0.75 of the reference's own divider, so the code found at 1.2 V serves both modes without a second search. The undershoot of the retention load step misses its 100 mV at every corner. Six attempts to meet it are recorded in `doc/design-notes.md`, and the row stays open in `signoff/pending` with its figure. The program current misses its 10 mA at every corner too. Each head of a drawn link holds 60 contacts, but solved as a sheet from the drawn poly and cuts it takes 45 ohm, because the current leaves the 0.5 um neck and crowds into the contacts nearest it. Three attempts are recorded in `doc/design-notes.md`, the best of which reached 9.39 mA at tt by breaking the keep-out around the neck, and the row stays open in `signoff/pending`.
 
-The two load rows hold every mismatch sample's output over the whole rated load at the four ends of the supply and temperature ranges, each sample with the code that the search finds for it. The current limiter starts to act at 13.6 to 17.3 mA on the extracted amplifier and pass device alone from -40 to 85 C at the three corners (`limit_knee`, run `limit-knee-drawn` on the circuit of 5ec68cb), above the rated 10 mA.
+The two load rows hold the output of each of the 10 mismatch samples at tt and at ff_hot over the whole rated load at the four ends of the supply and temperature ranges, each sample with the code that the search finds for it. No sample runs at ss_cold. On the extracted amplifier and pass device alone, with nominal devices, the current limiter pulls the output 0.5% below its 1 mA value only at 13.6 to 17.3 mA from -40 to 85 C at the three corners (`limit_knee`, run `limit-knee-drawn` on the circuit of 5ec68cb), above the rated 10 mA.
 
 Nine planted faults are caught: two each in `signoff/refcore.toml` and `signoff/loop.toml`, one in `signoff/comparator.toml` and four in `signoff/diotra.toml`. `ref_startup` (the start-up injectors' gates on VSS, in the schematic and the drawing alike) fails the drawn core's start-up with 1020 us at every corner, and `ladder_tap` (one leaf switch drawn to the neighbouring tap) fails LVS. `comparator_stub` (a 30 um met2 stub left on one latch output, in the drawing alone) passes LVS and moves the drawn comparator's offset to 6.20, 4.89 and 7.04 mV. `logic_half` (HALF left low after DONE) fails the logic testbench, `fuse_sense_ref` (the sense reference at the intact link's size, in the schematic and the drawing alike) fails the fuse read, and `ret_tap` (VRET taken one unit higher, in the schematic and the drawing alike) fails the highest retention output with 1.006 to 1.009 V against 0.927 V. `pass_sense_fingers` (the sense copy as two fingers, in the schematic and the drawing alike) halves the drawn loop's current limit to 9.9 to 12.2 mA, and `ea_pair_well` (one finger of the input pair drawn in the VIN well) fails LVS. `ea_pair_size` (the amplifier's input pair at the minimum size, in the schematic and the drawing alike) raises the model's untrimmed spread above its 5% goal. signoff refuses a fault aimed at a `[[goal]]`, so this fault's entry gives a command instead: signoff plants the patch in its own copy and runs `tests/check_spread.sh` there, which must pass on the clean copy and fail on the planted one. `make yield` trimmed 100,000 modelled parts at each corner, and all of them landed within 1.5% at 27 C and within 3% from -40 to 85 C (`doc/yield.md`, a run made before the retention mode was added). `make tempco-mismatch`, outside CI, kept the output between 1.1857 and 1.2201 V from -40 to 85 C over 10 mismatch samples at each corner, in a run made before the load-step repair. `doc/design-notes.md` records the design failures met.
 
@@ -115,7 +115,7 @@ Draw the analog leaves and check them:
 
 Enter retention by raising RET, a VIN-level input from the always-on domain, and leave it by lowering RET. The logic passes RET to the amplifier and the pass device only once the fuses have been read and while no search or program walk runs, through gates alone, so TCLK may stay stopped. A TRIM or PGM edge that arrives while RET is high is ignored. In retention the amplifier compares FB with VRET, 0.75 VREF from the reference's own divider, so VOUT falls to 0.75 times its trimmed level, and the bleed and most of the amplifier's bias are switched off. The datasheet gives the sequence and the currents of each block in both modes, which `make sim` prints from the block bench `iq_parts`.
 
-A short of VOUT needs no action from you. The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm, mirrored up by twenty equal units, and lifts the pass gate above it, so a short draws 15 to 30 mA in both modes, and the output returns to regulation when the short is removed. The limiter leaves the rated range alone: at 12 mA and 1.62 V the output stays within 0.1% of its value at 1 mA.
+The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm, mirrored up by twenty equal units, and lifts the pass gate above it. At the three corners a 10 us short through 1 ohm ends at 19.55 to 25.32 mA in the normal mode and 18.80 to 23.57 mA in retention, and the output returns to regulation when the short is removed. In the normal mode the current is below 30 mA within 0.15 us. In retention the limit acts at once at tt and ff_hot, but at ss_cold only after some microseconds, and later after a long stay in retention than for a short soon after entry: with the short 400 us after RET rises, the current stays above 30 mA for 5.0 us and swings by 1.27 mA over its last 2 us, against the row's 1 mA. With slow transistors and low-sheet passives at -40 C and 1.62 V the current in retention is still 103.2 mA when a 10 us short ends. `signoff/pending` keeps the short in retention open, and the datasheet names the runs. At 12 mA and 1.62 V the output lies 0.047 to 0.048% below its value at 1 mA at the three corners with nominal devices. With mismatch no run loads more than 10 mA.
 
 Harden the logic with the stock OpenROAD flow on sky130hd:
 
