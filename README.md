@@ -31,7 +31,7 @@ The reference is the sum of the gate-source voltage of one subthreshold nfet_01v
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 35.7 minutes on 8 cores. The commits after it changed documents and `signoff/pending`, and drew the amplifier's two stacks of blocks through one function. After that change `ea`'s GDS was equal to the one drawn before it under KLayout's layout diff, LVS still matched, the tests passed and every fault patch applied, but `.ci/run` was not run again. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
+Every figure below comes from one `.ci/run` on a clean clone of commit 5ec68cb, which ran `signoff run` on `signoff/refcore.toml`, `signoff/loop.toml`, `signoff/fuse.toml`, `signoff/comparator.toml` and `signoff/diotra.toml` side by side and took 35.7 minutes on 8 cores. The commits after it changed documents and `signoff/pending`, and drew the amplifier's two stacks of blocks through one function, which left `ea`'s GDS equal to the one drawn before under KLayout's layout diff. A second `.ci/run` on a clean clone of 32a0c98, which holds all of those commits, gave the same verdicts, and the same figures to the printed digit in the short-circuit, droop and load rows and the two open rows. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). In every whole-circuit row all eight analog blocks are Magic's extraction of their drawing, with capacitance only. The routes between blocks keep estimated wire loads until the macro is assembled. The Netlist column says which blocks each figure simulates. Every retention row enters the mode through the RET pin of a part fused with code 18, with TCLK stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The project is judged by `signoff`, a sign-off tool that the project needs but d
 
 `signoff run signoff/refcore.toml` checks the drawn reference core: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted reference's start-up at the three corners, and the two planted faults of the core. `signoff run signoff/loop.toml` checks the drawn amplifier and pass device in the same way, with the current limit of the two extracted blocks alone and their two planted faults. `signoff run signoff/fuse.toml` checks the drawn detector, sense latches and links, with the fuse read cases on the three extracted blocks alone, and `signoff run signoff/comparator.toml` the drawn comparator, with its offset without mismatch and the planted stub. `signoff run signoff/diotra.toml` runs every whole-circuit bench at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, on all eight extracted blocks, together with the fuse read path, the program current, the retention mode, the current limit, the model, the logic testbenches, the OpenROAD flow, the goal on the untrimmed spread and its four planted faults. CI runs `make test` in a fresh clone, which runs the Python tests and the five sign-off runs side by side, and fails on SIGNOFF FAIL.
 
-The run behind the results table took 35.7 minutes on 8 cores and 198.8 CPU-minutes (193.9 user and 4.9 sys as `time` printed them, `.ci/run` on a clean clone with an empty HOME, installation included). That is over the 30 minutes that CI aims at and over the 180 CPU-minutes that a 2-core machine could finish within CI's 120 minutes, and `signoff/pending` lists it. The whole-circuit spec phase took 1288 s and its planted faults 826 s, most of which is the `ea_pair_size` fault's two runs of the `model` bench, one after the other on one core. The `load_range` rows add 20 mismatch samples of about 40 CPU-seconds each. It ended with SIGNOFF PASS for `refcore`, `loop`, `fuse` and `comparator` and SIGNOFF OPEN for `diotra`, whose two open rows are the retention undershoot and the program current. Every planted fault was caught.
+The run behind the results table took 35.7 minutes on 8 cores and 198.8 CPU-minutes (193.9 user and 4.9 sys as `time` printed them, `.ci/run` on a clean clone with an empty HOME, installation included), with 1288 s in the whole-circuit spec phase and 826 s in its planted faults. The later run on 32a0c98, which simulates the same circuits with the same benches, took 39.9 minutes and 225.8 CPU-minutes (220.8 user and 5.1 sys), with 1471 s and 890 s in those phases; the cause of that spread between two runs on this machine was not looked into. Both are over the 30 minutes that CI aims at and over the 180 CPU-minutes that a 2-core machine could finish within CI's 120 minutes, and `signoff/pending` lists it. Most of the planted faults' time is the `ea_pair_size` fault's two runs of the `model` bench, one after the other on one core. The `load_range` rows add 20 mismatch samples of about 40 CPU-seconds each. Both runs ended with SIGNOFF PASS for `refcore`, `loop`, `fuse` and `comparator` and SIGNOFF OPEN for `diotra`, whose two open rows are the retention undershoot and the program current, and in both every planted fault was caught.
 
 ## Files
 

@@ -314,4 +314,4 @@ The current limit added `short_circuit` (six whole-circuit runs) and raised the 
 
 Drawing the fuse path and the comparator made every whole-circuit bench simulate four more extracted blocks and added `signoff/fuse.toml` and `signoff/comparator.toml`, which run alongside the others on one core each. The clean-clone run on cdf65cf took 33.9 minutes (spec phase 1114 s, faults 870 s), 3.9 minutes over the aim. The spec phase grew by 121 s. The faults grew by 262 s: `fuse_sense_ref` now redraws every leaf, and the `ea_pair_size` fault runs `tests/check_spread.sh`, whose `model` bench at tt runs once on the clean copy and once on the planted one, each on one core, and whose 30 comparator samples now simulate the extracted comparator. Its planted run alone took the last 6.8 minutes, with the other cores idle. Without mismatch, the whole-circuit figures moved by at most 0.12% against the run on 6797d24 (the reference start-up at ss_cold, 4.242 to 4.247 us), and the fuse read figures by the change of the detect inverter. Under mismatch the samples are not the same ones: the extraction numbers the comparator's devices in another order, so each sample's draws land on other devices. Ten of the 30 trim samples found a code one step away from the earlier run's, and the trimmed outputs span 1.1922 to 1.2067 V against 1.1933 to 1.2066 V.
 
-The redrawn limiter added the `load_range` rows, 20 whole-circuit mismatch samples of about 40 CPU-seconds each, each a DC search of five operating points at 27 C and three-point load sweeps at the four ends of the supply and temperature ranges. A first version of the bench with 23 load points a sweep took about 96 CPU-seconds a sample, most of it in gmin stepping at -40 C. Three load points and KLU, which gave the same figures to the printed digits, brought it to about 40 s. The clean-clone run on 5ec68cb took 35.7 minutes on 8 cores, with 1288 s for the spec phase and 826 s for the faults, and 198.8 CPU-minutes (193.9 user and 4.9 sys). That is over the 180 CPU-minutes of the budget, and `ci_time` stays open in `signoff/pending`.
+The redrawn limiter added the `load_range` rows, 20 whole-circuit mismatch samples of about 40 CPU-seconds each, each a DC search of five operating points at 27 C and three-point load sweeps at the four ends of the supply and temperature ranges. A first version of the bench with 23 load points a sweep took about 96 CPU-seconds a sample, most of it in gmin stepping at -40 C. Three load points and KLU, which gave the same figures to the printed digits, brought it to about 40 s. The clean-clone run on 5ec68cb took 35.7 minutes on 8 cores, with 1288 s for the spec phase and 826 s for the faults, and 198.8 CPU-minutes (193.9 user and 4.9 sys). A later clean-clone run on 32a0c98, which simulates the same circuits with the same benches, took 39.9 minutes, with 1471 s and 890 s for the two phases, and 225.8 CPU-minutes (220.8 user and 5.1 sys), so the same work spreads by about 14% between runs on this machine. Both are over the 180 CPU-minutes of the budget, and `ci_time` stays open in `signoff/pending`.
