@@ -1,6 +1,6 @@
 # DIOTRA
 
-DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current. A current limit holds a short of the output to 18.8 to 25.3 mA at the end of a 10 us short at the three corners in both modes. In retention it acts only after some microseconds at ss_cold, later after a long stay in retention, and with slow transistors and low-sheet passives at -40 C and 1.62 V it fails there, as the datasheet says.
+DIOTRA is a capacitor-less low-dropout regulator for the SKY130 process. It turns a 1.62 to 1.98 V input into a 1.2 V rail for a microcontroller core that draws 0.1 to 10 mA, from -40 to 85 C, with only the core's own 200 pF of decoupling on the output. A subthreshold MOS reference sets 0.6 V, a folded-cascode amplifier with a low-Vt PMOS pair drives a pfet_01v8 pass device, and a 5-bit ladder in the feedback divider trims the output. On the tester, a StrongARM comparator and a 5-bit binary search find the trim code against a 1.2 V reference, and a program walk blows the code into six fuses. At every power-up a power-on detector reads the fuses and the logic applies the fused code through gates alone, so a part in the field starts trimmed with its trim clock stopped. A retention mode, asked for on the RET pin, holds the core at 0.9 V with the same code and less than a third of the quiescent current. A current limit holds a short of the output to 18.8 to 25.3 mA at the end of a 10 us short at the three corners in the normal mode, and in retention at tt and ff_hot. In retention at ss_cold it holds only for a part that enters retention just after power-up, and then acts only after some microseconds. A part that has run in the normal mode first fails the short-circuit rows there, and after a long stay in retention the limit acts only near the end of a 10 us short. It also fails in retention with slow transistors and low-sheet passives at -40 C and 1.62 V, as the datasheet says.
 
 ```
  VIN ──┬──────────────┬───────────────────────┐
@@ -115,7 +115,7 @@ Draw the analog leaves and check them:
 
 Enter retention by raising RET, a VIN-level input from the always-on domain, and leave it by lowering RET. The logic passes RET to the amplifier and the pass device only once the fuses have been read and while no search or program walk runs, through gates alone, so TCLK may stay stopped. A TRIM or PGM edge that arrives while RET is high is ignored. In retention the amplifier compares FB with VRET, 0.75 VREF from the reference's own divider, so VOUT falls to 0.75 times its trimmed level, and the bleed and most of the amplifier's bias are switched off. The datasheet gives the sequence and the currents of each block in both modes, which `make sim` prints from the block bench `iq_parts`.
 
-The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm, mirrored up by twenty equal units, and lifts the pass gate above it. At the three corners a 10 us short through 1 ohm ends at 19.55 to 25.32 mA in the normal mode and 18.80 to 23.57 mA in retention, and the output returns to regulation when the short is removed. In the normal mode the current is below 30 mA within 0.15 us. In retention the limit acts at once at tt and ff_hot, but at ss_cold only after some microseconds, and later after a long stay in retention than for a short soon after entry: with the short 400 us after RET rises, the current stays above 30 mA for 5.0 us and swings by 1.27 mA over its last 2 us, against the row's 1 mA. With slow transistors and low-sheet passives at -40 C and 1.62 V the current in retention is still 103.2 mA when a 10 us short ends. `signoff/pending` keeps the short in retention open, and the datasheet names the runs. At 12 mA and 1.62 V the output lies 0.047 to 0.048% below its value at 1 mA at the three corners with nominal devices. With mismatch no run loads more than 10 mA.
+The limiter in the amplifier compares a copy of the sense finger's current with a threshold made of VREF across 1.8 Mohm, mirrored up by twenty equal units, and lifts the pass gate above it. At the three corners a 10 us short through 1 ohm ends at 19.55 to 25.32 mA in the normal mode and 18.80 to 23.57 mA in retention, and the output returns to regulation when the short is removed. In the normal mode the current is below 30 mA within 0.15 us. In retention the limit acts at once at tt and ff_hot, but at ss_cold it holds only for a part that enters retention just after power-up, as the rows' case does with RET 16 us after VIN starts to rise, and even then acts only after some microseconds. A longer stay in that same sequence slows it further: with the short 400 us after RET rises, the current stays above 30 mA for 5.0 us and swings by 1.27 mA over its last 2 us, against the row's 1 mA. A part that has settled in the normal mode before it enters retention fails the swing row at ss_cold even for a short 14 us after RET rises, and from the settled retention state, as after a long stay, the limit acts only near the end of a 10 us short, which fails the current row too. With slow transistors and low-sheet passives at -40 C and 1.62 V the current in retention is still 103.2 mA when a 10 us short ends. `signoff/pending` keeps the short in retention open, and the datasheet names the runs. At 12 mA and 1.62 V the output lies 0.047 to 0.048% below its value at 1 mA at the three corners with nominal devices. With mismatch no run loads more than 10 mA.
 
 Harden the logic with the stock OpenROAD flow on sky130hd:
 

@@ -104,7 +104,7 @@ The quiescent current of each analog block in both modes, with no load and the r
 
 A short of VOUT is held by a limiter in `ea`. The sense finger's current, copied in `ea`, is compared with a threshold made of VREF across 1.8 Mohm of res_high_po, which is flat where the reference's PTAT bias would move by a fifth over temperature. The threshold is mirrored up by twenty low-Vt units of the threshold diode's own size, so the ratio is one of equal devices. Above the threshold the excess, mirrored about 50 times, pulls the pass gate up. The start-up detector is held off once the sense current shows about 3 mA, so it never fights the limit. The limiter draws 0.54 uA at tt in the normal mode and 0.40 uA in retention.
 
-At the three corners, with nominal devices, the current through 1 ohm at the end of a 10 us short is 19.55 to 25.32 mA in the normal mode and 18.80 to 23.57 mA in retention, and the output returns to regulation when the short goes (the table below; in retention the short begins 14 us after RET rises). For the first tens of nanoseconds the 200 pF on VOUT discharges through the 1 ohm. In the normal mode the current is below 30 mA within 0.15 us of the short's start at each corner. In retention the limit acts at once at tt and ff_hot, but at ss_cold only after some microseconds, and later after a long stay in retention than for a short soon after entry. See the notes below the table.
+At the three corners, with nominal devices, the current through 1 ohm at the end of a 10 us short is 19.55 to 25.32 mA in the normal mode and 18.80 to 23.57 mA in retention, and the output returns to regulation when the short goes (the table below; in retention RET rises 16 us after VIN starts to rise and the short begins 14 us after RET rises). For the first tens of nanoseconds the 200 pF on VOUT discharges through the 1 ohm. In the normal mode the current is below 30 mA within 0.15 us of the short's start at each corner. In retention the limit acts at once at tt and ff_hot. At ss_cold it holds only for a part that enters retention just after power-up, and then acts only after some microseconds. A part that has run in the normal mode before it enters retention fails the short-circuit rows there. See the notes below the table.
 
 The limiter leaves the rated range alone where it was run. At 12 mA and 1.62 V the output lies 0.047 to 0.048% below its value at 1 mA at the three corners with nominal devices. On the amplifier and pass device alone, with nominal devices, the output first falls 0.5% below its 1 mA value at 13.6 to 17.3 mA over -40 to 85 C at the three corners. With mismatch no run loads more than 10 mA. From 0.1 to 10 mA the output of the 10 samples at tt and at ff_hot falls by at most 2.09 mV (0.17%) at -40 and 85 C and 1.62 and 1.98 V (`load_range`). No sample was run at ss_cold.
 
@@ -118,7 +118,7 @@ The limiter leaves the rated range alone where it was run. At 12 mA and 1.62 V t
 | Short-circuit current of the amplifier and pass device alone | VREF, VRET and the 1 uA bias from sources, normal mode | 15 to 30 mA | 21.0 mA | 19.9 mA | 23.9 mA |
 | Knee of the amplifier and pass device alone | output 0.5% below its 1 mA value, 1.62 V, -40 to 85 C | | 14.9 to 15.3 mA | 13.6 to 14.1 mA | 16.8 to 17.3 mA |
 
-The first value of each cell is the normal mode and the second retention. The short-circuit current of the amplifier and pass device alone comes from the `current_limit` bench of `signoff/loop.toml`, and their knee from the `limit_knee` bench run on the same extracted blocks at each corner (`signoff sim signoff/diotra.toml limit_knee --corner tt,ss_cold,ff_hot`, run `limit-knee-drawn` on the circuit of 5ec68cb), where the short-circuit current at 1.62 and 1.98 V spans 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA over -40 to 85 C. The limit moves by 12 to 21% between the modes. In retention the sense cascode's gate is left near VOUT with the bleed off, so after a short the sense finger is starved until that gate falls. At tt and ff_hot the current in retention is below 30 mA within 0.1 us, both for the rows' short 14 us after RET rises and for one 400 us after it, and ends at the same 18.80 and 21.68 mA (run `sc_stay2`). At ss_cold in the rows' case the current stays above 100 mA for 0.58 us and above 30 mA for 0.98 us, comes back to 29.0 mA 3 us into the short and is still falling by 0.88 mA over the last 2 us of the 10 us short (the waveform of `short_circuit` in run `whole2`, a `signoff sim` of the same circuit that printed the clean-clone run's figures). After a longer stay the limit at ss_cold acts later and fails the swing row: with the short 100 and 400 us after RET rises, the current stays above 100 mA for 0.73 and 1.12 us and above 30 mA for 4.0 and 5.0 us, ends at 23.87 and 24.22 mA, and swings by 1.04 and 1.27 mA over the last 2 us, against at most 1 mA (run `sc_stay`, whose 14 us case gave the rows' 23.57 and 0.88 mA again). No longer stay was run. Runs `sc_stay` and `sc_stay2` are `signoff sim signoff/diotra.toml short_circuit --at retention=1` on the circuit of 82d9229, whose analog blocks and drawings are those of 5ec68cb, in a scratch copy whose `short_circuit` deck takes the time from RET to the short as a parameter.
+The first value of each cell is the normal mode and the second retention. The short-circuit current of the amplifier and pass device alone comes from the `current_limit` bench of `signoff/loop.toml`, and their knee from the `limit_knee` bench run on the same extracted blocks at each corner (`signoff sim signoff/diotra.toml limit_knee --corner tt,ss_cold,ff_hot`, run `limit-knee-drawn` on the circuit of 5ec68cb), where the short-circuit current at 1.62 and 1.98 V spans 21.2 to 23.0, 18.9 to 20.9 and 24.9 to 26.9 mA over -40 to 85 C. The limit moves by 12 to 21% between the modes. In retention the sense cascode's gate is left near VOUT with the bleed off, so after a short the sense finger is starved until that gate falls. At tt and ff_hot the current in retention is below 30 mA within 0.1 us, both for the rows' short 14 us after RET rises and for one 400 us after it, and ends at the same 18.80 and 21.68 mA (run `sc_stay2`). At ss_cold in the rows' case the current stays above 100 mA for 0.58 us and above 30 mA for 0.98 us, comes back to 29.0 mA 3 us into the short and is still falling by 0.88 mA over the last 2 us of the 10 us short (the waveform of `short_circuit` in run `whole2`, a `signoff sim` of the same circuit that printed the clean-clone run's figures). Within the same sequence, a longer stay makes the limit at ss_cold act later and fail the swing row: with the short 100 and 400 us after RET rises, the current stays above 100 mA for 0.73 and 1.12 us and above 30 mA for 4.0 and 5.0 us, ends at 23.87 and 24.22 mA, and swings by 1.04 and 1.27 mA over the last 2 us, against at most 1 mA (run `sc_stay`, whose 14 us case gave the rows' 23.57 and 0.88 mA again). A part that has settled in the normal mode before it enters retention fails the swing row at ss_cold even for a short 14 us after RET rises. From the settled retention state, as after a long stay, the limit acts only near the end of a 10 us short, which fails the current row too. No committed bench starts from a part settled in either mode, and no figure is given here for these two cases. Runs `sc_stay` and `sc_stay2` are `signoff sim signoff/diotra.toml short_circuit --at retention=1` on the circuit of 82d9229, whose analog blocks and drawings are those of 5ec68cb, in a scratch copy whose `short_circuit` deck takes the time from RET to the short as a parameter.
 
 Outside the three corners the limit fails in retention with slow transistors and low-sheet passives at -40 C and 1.62 V: the current is still 103.2 mA when the 10 us short ends, and was never below 100 mA during it, against 28.0 mA in the normal mode (`short_circuit` at the `make crossings` corner `ss_cold_passive_low`, run `sc_cross` on the circuit of 82d9229). With fast transistors and typical passives at -40 C and 1.62 V (`ff_cold_passive_typical`, same run) the current ends at 21.5 mA in the normal mode and 19.7 mA in retention. The short was not run at the other four crossings nor with mismatch. On the schematics instead of the extraction, the ss_cold case in retention ends at 32.4 mA, still falling, above the 30 mA limit. `signoff/pending` keeps the short in retention open.
 

@@ -141,7 +141,7 @@ On the extracted amplifier and pass device alone, the `limit_knee` bench gives a
 
 Against the clean-clone run on cdf65cf, the clean-clone run on 5ec68cb moved these figures beyond the current limit's. Start-up with 10 mA takes 12.90, 16.47 and 10.55 us against 12.96, 16.37 and 10.63 us. The reference settles after the 10 us ramp at ss_cold in 3.1 us against 4.2 us, and the reference rejection at ss_cold is 53.7 dB against 53.2 dB. The retention undershoot is 145.0 and 183.2 mV at ss_cold and ff_hot against 145.2 and 183.4 mV, and the release after a 10 mA step 0.1 to 0.2 mV lower, as the 10 um output pfet puts less capacitance on the pass gate than the 40 um one. Under mismatch the samples are not the same ones, because the extraction numbers the amplifier's devices in another order: the 30 trimmed outputs span 1.1946 to 1.2075 V against 1.1922 to 1.2067 V, and the model's amplifier offset sigma is 4.94 mV against 4.37 mV at tt, which raises its untrimmed spread from 3.60 to 3.71%. Thirty samples leave about 13% of uncertainty in a sigma, and the change in the offset sigma was not looked into further.
 
-The short in retention at ss_cold still depends on the sense cascode, whose gate the replica leaves near VOUT once the bleed is off. After a short, the sense finger keeps only tens of millivolts across it until that gate falls, so the sense current stays close to the threshold for several microseconds. The new threshold at ss_cold is higher than the first limiter's, whose follower had run out of headroom and held 0.546 V on the resistor, so it waits longer for that current. On the extraction the short-circuit current in retention at ss_cold ends at 23.57 mA with a swing of 0.88 mA over the last 2 us, against 20.59 and 0.43 mA before (runs `whole2` and `sc_before`), so both rows hold with less margin. On the schematics the same case still carries 103 mA 4 us into the short and ends at 32.4 mA, still falling, against 19.5 mA with the first limiter. No row runs the schematics, and the cascode's bias in retention was left as it is. A longer stay in retention before the short makes the case at ss_cold slower: with the short 100 and 400 us after RET rises instead of 14 us, the current stays above 30 mA for 4.0 and 5.0 us instead of 0.98 us, and its swing over the last 2 us is 1.04 and 1.27 mA, above the 1 mA of `short_circuit_swing` (run `sc_stay`, the `short_circuit` deck in a scratch copy of 82d9229 with the time from RET to the short as a parameter). At tt and ff_hot a stay of 400 us changes nothing (run `sc_stay2`). The cause of the slower limit after a longer stay was not separated. At the crossing of ss, -40 C and 1.62 V with low passives the current in retention is 103.2 mA through the whole 10 us short, against 28.0 mA in the normal mode, and at ff, -40 C and 1.62 V with typical passives it ends at 21.5 and 19.7 mA (run `sc_cross`, `signoff sim benches/crossings.toml short_circuit` on 82d9229).
+The short in retention at ss_cold still depends on the sense cascode, whose gate the replica leaves near VOUT once the bleed is off. After a short, the sense finger keeps only tens of millivolts across it until that gate falls, so the sense current stays close to the threshold for several microseconds. The new threshold at ss_cold is higher than the first limiter's, whose follower had run out of headroom and held 0.546 V on the resistor, so it waits longer for that current. On the extraction the short-circuit current in retention at ss_cold ends at 23.57 mA with a swing of 0.88 mA over the last 2 us, against 20.59 and 0.43 mA before (runs `whole2` and `sc_before`), so both rows hold with less margin. On the schematics the same case still carries 103 mA 4 us into the short and ends at 32.4 mA, still falling, against 19.5 mA with the first limiter. No row runs the schematics, and the cascode's bias in retention was left as it is. A longer stay in retention before the short makes the case at ss_cold slower: with the short 100 and 400 us after RET rises instead of 14 us, the current stays above 30 mA for 4.0 and 5.0 us instead of 0.98 us, and its swing over the last 2 us is 1.04 and 1.27 mA, above the 1 mA of `short_circuit_swing` (run `sc_stay`, the `short_circuit` deck in a scratch copy of 82d9229 with the time from RET to the short as a parameter). At tt and ff_hot a stay of 400 us changes nothing (run `sc_stay2`). The cause of the slower limit after a longer stay was not separated. All of these runs enter retention 16 us after VIN starts to rise, before the circuit has settled in the normal mode. A part that has settled in the normal mode first fails the swing row at ss_cold even for a short 14 us after RET rises, and from the settled retention state the limit acts only near the end of a 10 us short; no committed bench starts from a settled part. At the crossing of ss, -40 C and 1.62 V with low passives the current in retention is 103.2 mA through the whole 10 us short, against 28.0 mA in the normal mode, and at ff, -40 C and 1.62 V with typical passives it ends at 21.5 and 19.7 mA (run `sc_cross`, `signoff sim benches/crossings.toml short_circuit` on 82d9229).
 
 ## Model
 
